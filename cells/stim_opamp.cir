@@ -1,0 +1,30 @@
+* TWO-STAGE MILLER OP-AMP
+.subckt stim_opamp VDD VSS INP INN OUT IBN PDH PDBH
+
+* BIAS MIRROR
+XMB IBN IBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=32 L=1 nf=4 $ 10 uA diode, one mirror unit
+XMT tail IBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=64 L=1 nf=8 $ 20 uA tail, two units
+XM6 OUT IBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=352 L=1 nf=44 $ 110 uA output sink, eleven units
+
+* INPUT PAIR
+XM1 x1 INP tail tail sky130_fd_pr__nfet_g5v0d10v5 W=80 L=2 nf=8 $ 160 um2 for offset, body on tail for a low input floor
+XM2 d1 INN tail tail sky130_fd_pr__nfet_g5v0d10v5 W=80 L=2 nf=8 $ matched to XM1
+
+* FIRST STAGE LOAD
+XM3 d1 d1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=48 L=3 nf=4 $ 10 uA mirror diode, L=3 for first-stage gain
+XM4 x1 d1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=48 L=3 nf=4 $ matched to XM3
+
+* OUTPUT STAGE
+XM5 OUT x1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=176 L=1 nf=22 $ eleven XM3 units for zero systematic offset
+
+* COMPENSATION
+XRZ x1 cz VSS sky130_fd_pr__res_high_po W=2.85 L=12 $ nulling resistor near (1 + CL/CC)/gm5
+XCC cz OUT sky130_fd_pr__cap_mim_m3_1 W=44 L=44 $ 4 pF Miller cap
+
+* POWER-DOWN CLAMPS
+XS1 IBN PDH VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 $ bias gates and IBN to VSS
+XS2 OUT PDH VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 $ output to VSS
+XS3 d1 PDBH VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 $ load gates to VDD
+XS4 x1 PDBH VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 $ output pfet gate to VDD
+XS5 tail PDBH VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 $ tail to VDD, so the pair is off and cannot conduct
+.ends
