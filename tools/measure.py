@@ -1,0 +1,234 @@
+#!/usr/bin/env python3
+"""Figures of the channel benches, from the tables that the decks write with wrdata.
+
+Every function raises MeasureError on a missing, short or garbled input, so a
+bench that produced nothing usable fails instead of printing a figure.
+"""
+import argparse
+import math
+import sys
+
+import numpy as np
+
+FULL_SCALE_A = 2e-3
+
+
+class MeasureError(Exception):
+    pass
+
+
+# READING
+
+def read_table(path, columns):
+    """Scale and vectors of an ngspice wrdata file.
+
+    wrdata repeats the scale before every vector unless wr_singlescale is set;
+    both layouts are read.
+    """
+    try:
+        with open(path) as handle:
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from None
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two rows")
+    try:
+        data = np.array([[float(word) for word in row] for row in rows])
+    except ValueError:
+        raise MeasureError(f"{path}: a value is not a number, or rows differ in length") from None
+    if data.ndim != 2:
+        raise MeasureError(f"{path}: rows differ in length")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: a value is not finite")
+    scale = data[:, 0]
+    if data.shape[1] == columns + 1:
+        return [scale] + [data[:, k + 1] for k in range(columns)]
+    if data.shape[1] != 2 * columns:
+        raise MeasureError(f"{path}: expected {columns + 1} or {2 * columns} columns, found {data.shape[1]}")
+    for k in range(1, columns):
+        if not np.allclose(data[:, 2 * k], scale, rtol=1e-9, atol=0):
+            raise MeasureError(f"{path}: vectors do not share one scale")
+    return [scale] + [data[:, 2 * k + 1] for k in range(columns)]
+
+
+def increasing(x, name):
+    if len(x) < 5:
+        raise MeasureError(f"{name}: fewer than five points")
+    if not np.all(np.diff(x) > 0):
+        raise MeasureError(f"{name}: the scale is not increasing")
+
+
+# LINEARITY
+
+def linearity(vin, current):
+    """Transfer (A/V) and nonlinearity (% of 2 mA) from the best-fit line."""
+    vin, current = np.asarray(vin, float), np.asarray(current, float)
+    increasing(vin, "linearity")
+    slope, offset = np.polyfit(vin, current, 1)
+    deviation = np.max(np.abs(current - (slope * vin + offset)))
+    return slope, 100 * deviation / FULL_SCALE_A
+
+
+# LOOP GAIN
+
+def phase_margin(freq, gain):
+    """Phase margin (deg) at the first unity crossing of a complex loop gain."""
+    freq, gain = np.asarray(freq, float), np.asarray(gain, complex)
+    increasing(freq, "loop gain")
+    magnitude = np.abs(gain)
+    if magnitude[0] <= 1:
+        raise MeasureError("loop gain is below unity at the lowest frequency")
+    below = np.nonzero(magnitude <= 1)[0]
+    if len(below) == 0:
+        raise MeasureError("loop gain never falls to unity")
+    k = below[0]
+    phase = np.unwrap(np.angle(gain))
+    if abs(phase[0]) > math.pi / 2:
+        raise MeasureError("loop gain is not positive at low frequency (positive feedback or a sign slip)")
+    # interpolate the phase at |T| = 1 on a log-magnitude scale
+    m0, m1 = math.log(magnitude[k - 1]), math.log(magnitude[k])
+    share = m0 / (m0 - m1) if m0 != m1 else 0.0
+    crossing = phase[k - 1] + share * (phase[k] - phase[k - 1])
+    return 180.0 + math.degrees(crossing)
+
+
+# CHARGE AND AMPLITUDE
+
+def integral(t, i, start, stop):
+    t, i = np.asarray(t, float), np.asarray(i, float)
+    if start < t[0] or stop > t[-1] or stop <= start:
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the record")
+    inside = (t > start) & (t < stop)
+    tt = np.concatenate(([start], t[inside], [stop]))
+    ii = np.concatenate(([np.interp(start, t, i)], i[inside], [np.interp(stop, t, i)]))
+    return float(np.sum((tt[1:] - tt[:-1]) * (ii[1:] + ii[:-1]) / 2))
+
+
+def biphasic(t, i, first, width, gap, settle=0.0):
+    """Net charge (% of the first phase) and the worst phase amplitude error (% of 2 mA).
+
+    The pair is integrated from `first` (the first edge) over both phases and
+    the gap, widened by `settle` to catch the tails of the edges. Amplitudes are
+    means over the middle 80% of each phase.
+    """
+    t, i = np.asarray(t, float), np.asarray(i, float)
+    increasing(t, "transient")
+    phase_one = integral(t, i, first, first + width)
+    if abs(phase_one) < 1e-12:
+        raise MeasureError("the first phase carries no charge")
+    second = first + width + gap
+    net = integral(t, i, first - settle, second + width + settle)
+    amplitudes = []
+    for start in (first, second):
+        lo, hi = start + 0.1 * width, start + 0.9 * width
+        amplitudes.append(integral(t, i, lo, hi) / (hi - lo))
+    if amplitudes[0] * amplitudes[1] >= 0:
+        raise MeasureError("the two phases do not have opposite signs")
+    error = max(abs(abs(a) - FULL_SCALE_A) for a in amplitudes)
+    return 100 * abs(net) / abs(phase_one), 100 * error / FULL_SCALE_A, amplitudes
+
+
+# WAKE
+
+def edges(t, v, threshold, rising):
+    above = np.asarray(v) > threshold
+    change = np.nonzero(above[1:] != above[:-1])[0]
+    found = [k for k in change if above[k + 1] == rising]
+    return [float(np.interp(threshold, [v[k], v[k + 1]] if rising else [v[k + 1], v[k]],
+                            [t[k], t[k + 1]] if rising else [t[k + 1], t[k]])) for k in found]
+
+
+def settle_time(t, i, start, stop, tolerance=0.01):
+    """Time from `start` until i stays within `tolerance` of its value at `stop`."""
+    t, i = np.asarray(t, float), np.asarray(i, float)
+    increasing(t, "transient")
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasureError("settling window lies outside the record")
+    final = float(np.interp(stop, t, i))
+    if final == 0:
+        raise MeasureError("final current is zero, so 1% of it is undefined")
+    inside = (t >= start) & (t <= stop)
+    outside = np.nonzero(inside & (np.abs(i - final) > tolerance * abs(final)))[0]
+    if len(outside) == 0:
+        return 0.0
+    last = outside[-1]
+    return float(t[min(last + 1, len(t) - 1)] - start)
+
+
+def wake(t, i, wake, short, threshold, stop):
+    """Settle time (s) from the first WAKE edge, and the largest glitch (A).
+
+    The glitch is the largest |i| while SHORT is closed, when the electrode
+    must carry nothing, and after `stop`, when the drive is zero.
+    """
+    t, i = np.asarray(t, float), np.asarray(i, float)
+    increasing(t, "transient")
+    rise = edges(t, wake, threshold, True)
+    opened = edges(t, short, threshold, False)
+    if not rise:
+        raise MeasureError("WAKE never rises")
+    if not [x for x in opened if x > rise[0]]:
+        raise MeasureError("SHORT never opens after WAKE")
+    settle = settle_time(t, i, rise[0], stop)
+    quiet = (np.asarray(short) > threshold) | (t > stop)
+    if not np.any(quiet):
+        raise MeasureError("no sample where the electrode should be quiet")
+    return settle, float(np.max(np.abs(i[quiet])))
+
+
+# COMMAND LINE
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    sub = parser.add_subparsers(dest="figure", required=True)
+    p = sub.add_parser("linearity", help="table: sweep, input voltage, electrode current")
+    p.add_argument("table")
+    p = sub.add_parser("phase-margin", help="tables: frequency, real and imaginary loop gain")
+    p.add_argument("tables", nargs="+")
+    p = sub.add_parser("biphasic", help="table: time, electrode current")
+    p.add_argument("table")
+    p.add_argument("--first", type=float, required=True)
+    p.add_argument("--width", type=float, required=True)
+    p.add_argument("--gap", type=float, required=True)
+    p.add_argument("--settle", type=float, default=0.0)
+    p.add_argument("--prefix", default="")
+    p = sub.add_parser("wake", help="table: time, electrode current, WAKE, SHORT")
+    p.add_argument("table")
+    p.add_argument("--threshold", type=float, required=True)
+    p.add_argument("--stop", type=float, required=True)
+    args = parser.parse_args(argv)
+    try:
+        if args.figure == "linearity":
+            _, vin, current = read_table(args.table, 2)
+            slope, pct = linearity(vin, current)
+            print(f"transfer_ma_per_v = {slope * 1e3:.6g}")
+            print(f"nonlinearity_pct = {pct:.6g}")
+        elif args.figure == "phase-margin":
+            margins = []
+            for path in args.tables:
+                freq, real, imag = read_table(path, 2)
+                margins.append((phase_margin(freq, real + 1j * imag), path))
+            for margin, path in margins:
+                print(f"# {path}: {margin:.2f} deg")
+            print(f"phase_margin_deg = {min(margins)[0]:.6g}")
+        elif args.figure == "biphasic":
+            t, i = read_table(args.table, 1)
+            net, error, amplitudes = biphasic(t, i, args.first, args.width, args.gap, args.settle)
+            print(f"# phase currents {amplitudes[0] * 1e3:.4f} mA, {amplitudes[1] * 1e3:.4f} mA")
+            if args.prefix != "amplitude":
+                print(f"net_charge_pct = {net:.6g}")
+            if args.prefix != "charge":
+                print(f"amplitude_error_pct = {error:.6g}")
+        elif args.figure == "wake":
+            t, i, wake_v, short_v = read_table(args.table, 3)
+            settle, glitch = wake(t, i, wake_v, short_v, args.threshold, args.stop)
+            print(f"settle_us = {settle * 1e6:.6g}")
+            print(f"glitch_ua = {glitch * 1e6:.6g}")
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
