@@ -11,7 +11,9 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 .PHONY: all netlists schematics check-schematics test channel clean
 .DELETE_ON_ERROR:
 
-all: netlists
+all: netlists seq-image
+
+include mk/seq.mk
 
 netlists: $(NETLISTS)
 

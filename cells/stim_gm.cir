@@ -1,4 +1,4 @@
-.subckt stim_gm VDD VSS VP VN OUTP OUTN CMC IBN SHH SHBH PDH PDBH
+.subckt stim_gm VDD VSS VP VN OUTP OUTN CMC IBN SHH SHBH PDH PDBH RNO RNI RPO RPI
 
 * OUTPUT PAIRS
 * Each device is W/L = 140 or 390 squares, so Kn = Kp = 6.2 mA/V2 and 0.8 mA at 0.35 V overdrive.
@@ -121,28 +121,29 @@ XRPRBB2 RPRB_b1 RPRB_b2 VSS sky130_fd_pr__res_high_po W=0.69 L=10 $ unit
 XRPRBB3 RPRB_b2 VBPR VSS sky130_fd_pr__res_high_po W=0.69 L=10 $ unit
 
 * NMOS REPLICA LOOP
+* RNO and RNI are one net in stim_channel; the loop benches break the replica loops there.
 * GNR sits where both nMOS gates sit at zero drive; the loop holds it on REFN by moving VBN.
 XMTN TN PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=20 L=8 $ 5 uA tail
 XMAN1 ODN GNR TN TN sky130_fd_pr__pfet_g5v0d10v5 W=10 L=2 $ pair in weak inversion, low gm for a slow loop
-XMAN2 OTN REFN TN TN sky130_fd_pr__pfet_g5v0d10v5 W=10 L=2 $ matched to XMAN1
+XMAN2 RNO REFN TN TN sky130_fd_pr__pfet_g5v0d10v5 W=10 L=2 $ matched to XMAN1
 XMLN1 ODN ODN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=2 $ mirror load
-XMLN2 OTN ODN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=2 $ mirror load
-XCCN OTN VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 $ 1.8 pF dominant pole of the replica loop
+XMLN2 RNO ODN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=2 $ mirror load
+XCCN RNO VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 $ 1.8 pF dominant pole of the replica loop
 XMSF VBN IBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=64 L=8 nf=4 $ fixed 40 uA of the 55 to 85 uA the strings need
-XMSN VBN OTN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 $ controlled part, small for a low loop gain
+XMSN VBN RNI VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 $ controlled part, small for a low loop gain
 
 * PMOS REPLICA LOOP
 * VBPR feeds only the replica strings; the matched source on CMC copies it and stim_cmfb trims CMC through CMC.
 XMTP TP IBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=8 $ 5 uA tail
 XMAP1 ODP GPR TP TP sky130_fd_pr__nfet_g5v0d10v5 W=10 L=2 $ body on source for input headroom near VDD
-XMAP2 OTP REFP TP TP sky130_fd_pr__nfet_g5v0d10v5 W=10 L=2 $ matched to XMAP1
+XMAP2 RPO REFP TP TP sky130_fd_pr__nfet_g5v0d10v5 W=10 L=2 $ matched to XMAP1
 XMLP1 ODP ODP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=5 L=2 $ mirror load
-XMLP2 OTP ODP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=5 L=2 $ mirror load
-XCCP OTP VDD sky130_fd_pr__cap_mim_m3_1 W=30 L=30 $ 1.8 pF dominant pole of the replica loop
+XMLP2 RPO ODP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=5 L=2 $ mirror load
+XCCP RPO VDD sky130_fd_pr__cap_mim_m3_1 W=30 L=30 $ 1.8 pF dominant pole of the replica loop
 XMSFR VBPR PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=120 L=8 nf=3 $ fixed 30 uA into the replica strings
-XMSPR VBPR OTP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1 $ controlled part
+XMSPR VBPR RPI VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1 $ controlled part
 XMSFM CMC PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=120 L=8 nf=3 $ matched to XMSFR
-XMSPM CMC OTP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1 $ matched to XMSPR
+XMSPM CMC RPO VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1 $ matched to XMSPR
 
 * MUTE WHILE SHORTED
 * Tying the two halves' gates together leaves both at their zero-drive value, so no drive reaches the electrode.
@@ -152,8 +153,8 @@ XMUP GPP SHBH GPN VDD sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5 $ 100 ohm against 
 * POWER-DOWN
 XPD1 IBN PDH VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 $ bias diode off
 XPD2 PB PDBH VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 $ pMOS bias off
-XPD3 OTN PDH VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 $ nMOS sink off
-XPD4 OTP PDBH VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 $ pMOS source off
+XPD3 RNO PDH VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 $ nMOS sink off
+XPD4 RPO PDBH VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 $ pMOS source off
 XPD5 VCN PDH VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 $ nMOS cascodes off
 XPD6 VCP PDBH VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 $ pMOS cascodes off
 XPD7 OUTP PDH VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 $ lead held low

@@ -1,4 +1,3 @@
-* TWO-STAGE MILLER OP-AMP
 .subckt stim_opamp VDD VSS INP INN OUT IBN PDH PDBH
 
 * BIAS MIRROR
@@ -15,11 +14,11 @@ XM3 d1 d1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=48 L=3 nf=4 $ 10 uA mirror diod
 XM4 x1 d1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=48 L=3 nf=4 $ matched to XM3
 
 * OUTPUT STAGE
-XM5 OUT x1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=176 L=1 nf=22 $ eleven XM3 units for zero systematic offset
+XM5 OUT x1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=176 L=1 nf=22 $ W/L eleven times XM3 for low systematic offset
 
 * COMPENSATION
-XRZ x1 cz VSS sky130_fd_pr__res_high_po W=2.85 L=12 $ nulling resistor near (1 + CL/CC)/gm5
-XCC cz OUT sky130_fd_pr__cap_mim_m3_1 W=44 L=44 $ 4 pF Miller cap
+XRZ x1 cz VSS sky130_fd_pr__res_high_po W=2.85 L=12 $ about 1.5 kOhm, zero placed near the output pole
+XCC cz OUT sky130_fd_pr__cap_mim_m3_1 W=44 L=44 $ 3.9 pF Miller cap, UGF about 7 MHz
 
 * POWER-DOWN CLAMPS
 XS1 IBN PDH VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 $ bias gates and IBN to VSS

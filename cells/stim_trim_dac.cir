@@ -1,4 +1,4 @@
-.subckt stim_trim_dac VDD VSS DVDD OUTP OUTN IBN PDH PDBH TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM_SIGN
+.subckt stim_trim_dac VDD VSS DVDD OUTP OUTN IBN PDH TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM_SIGN
 
 * BIAS INPUT
 * The cascode gate is the IBN pin itself and the resistor drops the sink gate by 0.5 V,
