@@ -159,7 +159,7 @@ def wake(t, i, wake, short, threshold, stop):
     """Settle time (s) from the first WAKE edge, and the largest glitch (A).
 
     The glitch is the largest |i| while SHORT is closed, when the electrode
-    must carry nothing, and after `stop`, when the drive is zero.
+    must carry nothing whatever the drive.
     """
     t, i = np.asarray(t, float), np.asarray(i, float)
     increasing(t, "transient")
@@ -170,7 +170,7 @@ def wake(t, i, wake, short, threshold, stop):
     if not [x for x in opened if x > rise[0]]:
         raise MeasureError("SHORT never opens after WAKE")
     settle = settle_time(t, i, rise[0], stop)
-    quiet = (np.asarray(short) > threshold) | (t > stop)
+    quiet = np.asarray(short) > threshold
     if not np.any(quiet):
         raise MeasureError("no sample where the electrode should be quiet")
     return settle, float(np.max(np.abs(i[quiet])))
