@@ -8,7 +8,7 @@ LEAVES := stim_opamp stim_gm stim_cmfb stim_trim_dac stim_short stim_bias
 SCHEMATICS := $(LEAVES:%=xschem/%.sch)
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists schematics check-schematics test channel clean
+.PHONY: all netlists schematics check-schematics test unit-test channel-test channel signoff clean
 .DELETE_ON_ERROR:
 
 all: netlists seq-image
@@ -37,6 +37,27 @@ check-schematics:
 	  $(PYTHON) tools/cir2sch.py cells/$$cell.cir build/check/$$cell.sch || exit 1; \
 	  cmp -s build/check/$$cell.sch xschem/$$cell.sch || { echo "xschem/$$cell.sch is stale: run make schematics"; exit 1; }; \
 	done
+
+# own tests of the measurements, the schematics, the sequencer and the channel
+unit-test:
+	$(PYTHON) -m unittest tests.test_measure -v
+
+channel-test: all
+	$(PYTHON) -m unittest tests.test_channel -v
+
+# main job: the channel bench at tt, with a plot of the electrode current
+channel: all
+	signoff sim signoff/stim.toml channel --corner tt
+	$(PYTHON) tools/plot_channel.py build/signoff/stim.sim.channel/spec/channel/tt/channel.txt doc/channel_tt.png
+
+# every configuration in signoff/, whole
+signoff: all
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config || exit 1; \
+	done
+
+test: unit-test check-schematics seq-test channel-test signoff
 
 clean:
 	rm -rf build

@@ -8,8 +8,10 @@ Xbias vsup ibias ibias_source
 
 * INPUT
 * sweep runs from -1 to +1 of full scale; VIN is referred to VMID through 1 k.
+* one adds a fixed input, for the points at -1 V and +1 V.
 Vsweep sweep 0 0
-Bvin vin_src 0 V = v(vmid) + v(sweep) * {vfs27} * pow((temper + 273.15) / 300.15, 0.9)
+Vone one 0 0
+Bvin vin_src 0 V = v(vmid) + v(one) + v(sweep) * {vfs27} * pow((temper + 273.15) / 300.15, 0.9)
 Rvin vin_src vin 1k
 
 * CONTROL PINS, AWAKE AND OPEN
@@ -18,12 +20,17 @@ Rshort short 0 100
 Rtrim trim 0 100
 
 Xdut vdd 0 dvdd ibias vin vmid outp outn pd short trim trim trim trim trim trim stim_channel
-Xload outp outn sweep electrode_dc
+Xload outp outn electrode_sweep
 
 .control
 dc vsweep -1 1 0.05
 let vd = v(vin_src) - v(vmid)
 let iel = i(v.xload.vmeter)
-wrdata linearity.txt vd iel
+let vleads = v(outp) - v(outn)
+wrdata linearity.txt vd iel vleads
+alter vsweep dc = 0
+dc vone -1 1 2
+let iel = i(v.xload.vmeter)
+wrdata onevolt.txt iel
 .endc
 .end

@@ -1,0 +1,36 @@
+overload: electrode current with VIN at either rail
+.include benches/fixture.inc
+.include spice/stim_drive.spice
+.include spice/stim_channel.spice
+
+Xsupplies vdd dvdd vsup supplies
+Xbias vsup ibias ibias_source
+
+* INPUT
+* rail is 1 for VIN at VDD and 0 for VIN at VSS, through the 1 k source resistance.
+Vrail rail 0 1
+Bvin vin_src 0 V = v(rail) * {vdd}
+Rvin vin_src vin 1k
+Bshape shape 0 V = 2 * v(rail) - 1
+
+* CONTROL PINS, AWAKE AND OPEN
+Rpd pd 0 100
+Rshort short 0 100
+Rtrim trim 0 100
+
+Xdut vdd 0 dvdd ibias vin vmid outp outn pd short trim trim trim trim trim trim stim_channel
+Xload outp outn shape electrode_dc
+
+.control
+op
+let high = abs(i(v.xload.vmeter))
+alter vrail dc = 0
+op
+let low = abs(i(v.xload.vmeter))
+let worst = 1e3 * high
+if low > high
+  let worst = 1e3 * low
+end
+echo "overload_ma = $&worst"
+.endc
+.end
