@@ -19,7 +19,7 @@ We dropped PDH. In power-down the sequencer holds SHORT at 1, so the switch is c
 
 The 10 uA from the bias block enters IBN and flows through a 47.6 kOhm res_high_po into the input branch (cascode plus two unit sinks). IBN itself is the cascode gate line and the bottom of the resistor is the sink gate line, so the sinks sit at about 0.48 V (Vdsat plus about 0.2 V) without a second bias branch. Every bit is built from unit sinks (W=5, L=4, 5 uA each) under one cascode with one finger per unit. Each bit is steered to a shared node `steer` or dumped to VDD. `steer` goes to OUTN when TRIM_SIGN = 1 and to OUTP when TRIM_SIGN = 0, so it is never left floating. Every TRIM input has its own level shifter, the same as in stim_short.
 
-In power-down, PDH pulls IBN, the sink gate line and every cascode source to VSS. PDBH is not used inside the cell and can be removed from the port list if the lead agrees.
+In power-down, PDH pulls IBN, the sink gate line and every cascode source to VSS. The cell has no PDBH pin, because PDH alone does every clamp.
 
 ## Problems met
 
