@@ -23,14 +23,11 @@ Xload outp outn shape electrode_dc
 
 .control
 op
-let high = abs(i(v.xload.vmeter))
+let at_vdd = 1e3 * abs(i(v.xload.vmeter))
+echo "vdd_ma = $&at_vdd"
 alter vrail dc = 0
 op
-let low = abs(i(v.xload.vmeter))
-let worst = 1e3 * high
-if low > high
-  let worst = 1e3 * low
-end
-echo "overload_ma = $&worst"
+let at_vss = 1e3 * abs(i(v.xload.vmeter))
+echo "vss_ma = $&at_vss"
 .endc
 .end

@@ -23,7 +23,8 @@ class Channel(unittest.TestCase):
     @unittest.expectedFailure
     def test_overload_within_3ma(self):
         # listed miss: the tap clamp is not built yet
-        self.assertLessEqual(bench("overload")["overload_ma"], 3.0)
+        figures = bench("overload")
+        self.assertLessEqual(max(figures["vdd_ma"], figures["vss_ma"]), 3.0)
 
 
 if __name__ == "__main__":
