@@ -17,3 +17,4 @@ One note per design failure met while building the channel, with its cause and f
 - **CM loop margin 48.6° at tt.** With 200 kΩ of degeneration the loop crossed at 1 MHz, too close to the pMOS gate pole. 400 kΩ gives 57.2° at ss (cmfb_loop, schematic).
 - **Wake glitch read 1035 µA.** The measurement counted the opposite drive phase that the wake bench applies after its settling window. The glitch is now read only while SHORT is closed, which is when the electrode must carry nothing.
 - **res_high_po sized at 2 kΩ per square.** That is res_xhigh_po's value; res_high_po is about 330 Ω per square here. Every string was resized from simulation.
+- **Overload deck printed nothing.** Its second `op` started a new plot, so the first point's vector was gone and ngspice stopped on the expression. Each point now prints its own figure (vdd_ma, vss_ma) right after its `op`; at tt they are 3.65 mA and 3.06 mA (overload deck, schematic).
