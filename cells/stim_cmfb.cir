@@ -29,31 +29,32 @@ XMB1 PB IBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=16 L=8 $ 10 uA into the pMOS 
 XMB2 PB PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=40 L=8 $ pMOS diode, 5 uA per 5 um
 
 * DEGENERATED PAIR
-* RDG sets the pair's transconductance near 4.5 uS, so the loop crosses near 0.5 MHz against the 100 pF leads.
+* RDG sets the pair's transconductance near 3 uS, so the loop crosses near 0.5 MHz against the 100 pF leads.
 * A pMOS pair is used because an output common mode stuck near VDD then still turns the correction fully on.
 XMT1 S1 PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=20 L=8 $ 5 uA tail
 XMT2 S2 PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=20 L=8 $ 5 uA tail
 XM2 DN VMID S2 S2 sky130_fd_pr__pfet_g5v0d10v5 W=20 L=2 $ matched to XM1
-XRDG1 S1 RDG_1 VSS sky130_fd_pr__res_high_po W=0.69 L=40 $ 400 k degeneration
-XRDG2 RDG_1 RDG_2 VSS sky130_fd_pr__res_high_po W=0.69 L=40 $ unit
-XRDG3 RDG_2 RDG_3 VSS sky130_fd_pr__res_high_po W=0.69 L=40 $ unit
-XRDG4 RDG_3 RDG_4 VSS sky130_fd_pr__res_high_po W=0.69 L=40 $ unit
-XRDG5 RDG_4 RDG_5 VSS sky130_fd_pr__res_high_po W=0.69 L=40 $ unit
-XRDG6 RDG_5 RDG_6 VSS sky130_fd_pr__res_high_po W=0.69 L=40 $ unit
-XRDG7 RDG_6 RDG_7 VSS sky130_fd_pr__res_high_po W=0.69 L=40 $ unit
-XRDG8 RDG_7 RDG_8 VSS sky130_fd_pr__res_high_po W=0.69 L=40 $ unit
-XRDG9 RDG_8 RDG_9 VSS sky130_fd_pr__res_high_po W=0.69 L=40 $ unit
-XRDG10 RDG_9 RDG_10 VSS sky130_fd_pr__res_high_po W=0.69 L=40 $ unit
-XRDG11 RDG_10 RDG_11 VSS sky130_fd_pr__res_high_po W=0.69 L=40 $ unit
-XRDG12 RDG_11 RDG_12 VSS sky130_fd_pr__res_high_po W=0.69 L=40 $ unit
-XRDG13 RDG_12 RDG_13 VSS sky130_fd_pr__res_high_po W=0.69 L=40 $ unit
-XRDG14 RDG_13 RDG_14 VSS sky130_fd_pr__res_high_po W=0.69 L=40 $ unit
-XRDG15 RDG_14 RDG_15 VSS sky130_fd_pr__res_high_po W=0.69 L=40 $ unit
-XRDG16 RDG_15 RDG_16 VSS sky130_fd_pr__res_high_po W=0.69 L=40 $ unit
-XRDG17 RDG_16 RDG_17 VSS sky130_fd_pr__res_high_po W=0.69 L=40 $ unit
-XRDG18 RDG_17 RDG_18 VSS sky130_fd_pr__res_high_po W=0.69 L=40 $ unit
-XRDG19 RDG_18 RDG_19 VSS sky130_fd_pr__res_high_po W=0.69 L=40 $ unit
-XRDG20 RDG_19 S2 VSS sky130_fd_pr__res_high_po W=0.69 L=40 $ unit
+XRDG1 S1 RDG_1 VSS sky130_fd_pr__res_high_po W=0.69 L=60 $ 600 k degeneration
+XRDG2 RDG_1 RDG_2 VSS sky130_fd_pr__res_high_po W=0.69 L=60 $ unit
+XRDG3 RDG_2 RDG_3 VSS sky130_fd_pr__res_high_po W=0.69 L=60 $ unit
+XRDG4 RDG_3 RDG_4 VSS sky130_fd_pr__res_high_po W=0.69 L=60 $ unit
+XRDG5 RDG_4 RDG_5 VSS sky130_fd_pr__res_high_po W=0.69 L=60 $ unit
+XRDG6 RDG_5 RDG_6 VSS sky130_fd_pr__res_high_po W=0.69 L=60 $ unit
+XRDG7 RDG_6 RDG_7 VSS sky130_fd_pr__res_high_po W=0.69 L=60 $ unit
+XRDG8 RDG_7 RDG_8 VSS sky130_fd_pr__res_high_po W=0.69 L=60 $ unit
+XRDG9 RDG_8 RDG_9 VSS sky130_fd_pr__res_high_po W=0.69 L=60 $ unit
+XRDG10 RDG_9 RDG_10 VSS sky130_fd_pr__res_high_po W=0.69 L=60 $ unit
+XRDG11 RDG_10 RDG_11 VSS sky130_fd_pr__res_high_po W=0.69 L=60 $ unit
+XRDG12 RDG_11 RDG_12 VSS sky130_fd_pr__res_high_po W=0.69 L=60 $ unit
+XRDG13 RDG_12 RDG_13 VSS sky130_fd_pr__res_high_po W=0.69 L=60 $ unit
+XRDG14 RDG_13 RDG_14 VSS sky130_fd_pr__res_high_po W=0.69 L=60 $ unit
+XRDG15 RDG_14 RDG_15 VSS sky130_fd_pr__res_high_po W=0.69 L=60 $ unit
+XRDG16 RDG_15 RDG_16 VSS sky130_fd_pr__res_high_po W=0.69 L=60 $ unit
+XRDG17 RDG_16 RDG_17 VSS sky130_fd_pr__res_high_po W=0.69 L=60 $ unit
+XRDG18 RDG_17 RDG_18 VSS sky130_fd_pr__res_high_po W=0.69 L=60 $ unit
+XRDG19 RDG_18 RDG_19 VSS sky130_fd_pr__res_high_po W=0.69 L=60 $ unit
+XRDG20 RDG_19 S2 VSS sky130_fd_pr__res_high_po W=0.69 L=60 $ unit
+XCZ S1 S2 sky130_fd_pr__cap_mim_m3_1 W=12 L=12 $ 0.3 pF across the degeneration, a zero near 1 MHz for phase lead at crossover
 
 * FOLDED OUTPUT INTO CMC
 * CMC takes the difference of the two pair currents, so it is zero at balance and swings both ways.
