@@ -3,7 +3,7 @@
 * BIAS MIRROR
 XMB IBN IBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=32 L=1 nf=4 $ 10 uA diode, one mirror unit
 XMT tail IBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=64 L=1 nf=8 $ 20 uA tail, two units
-XM6 OUT IBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=352 L=1 nf=44 $ 110 uA output sink, eleven units
+XM6 OUT IBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=512 L=1 nf=64 $ 160 uA sink, sixteen units; the attenuator strings push up to 100 uA into OUT at the bottom of the range
 
 * INPUT PAIR
 XM1 x1 INP tail tail sky130_fd_pr__nfet_g5v0d10v5 W=80 L=2 nf=8 $ 160 um2 for offset, body on tail for a low input floor
@@ -14,7 +14,7 @@ XM3 d1 d1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=48 L=3 nf=4 $ 10 uA mirror diod
 XM4 x1 d1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=48 L=3 nf=4 $ matched to XM3
 
 * OUTPUT STAGE
-XM5 OUT x1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=176 L=1 nf=22 $ W/L eleven times XM3 for low systematic offset
+XM5 OUT x1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=256 L=1 nf=32 $ W/L sixteen times XM3 for low systematic offset
 
 * COMPENSATION
 XRZ x1 cz VSS sky130_fd_pr__res_high_po W=2.85 L=12 $ about 1.5 kOhm, zero placed near the output pole
