@@ -29,6 +29,13 @@ dc vsweep -1 1 0.02
 let a1_error = abs(v(xdut.vp) - v(vin))
 let a2_error = abs(v(xdut.xcore.vn) - (2 * v(vmid) - v(vin)))
 let worst = 1e3 * max(vecmax(a1_error), vecmax(a2_error))
-echo "error_mv = $&worst"
+
+* A sweep that stops early leaves short vectors, so the figure is printed only for the whole range.
+let points = length(a1_error)
+if points = 101
+  echo "error_mv = $&worst"
+else
+  echo "drive_error: the sweep stopped after $&points points"
+end
 .endc
 .end
