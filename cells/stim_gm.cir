@@ -164,8 +164,8 @@ XMCNP GNP KNP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 $ sinks the surplus s
 XMCNN GNN KNN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 $ matched to XMCNP
 XCKNP KNP VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 $ 1.8 pF, dominant pole of the clamp loop
 XCKNN KNN VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 $ matched to XCKNP
-XMKPP DKPP GPP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=9.67 L=2 $ 1/120 of XMPP
-XMKPN DKPN GPN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=9.67 L=2 $ 1/120 of XMPN
+XMKPP DKPP GPP SKP VDD sky130_fd_pr__pfet_g5v0d10v5 W=9.67 L=2 $ 1/120 of XMPP
+XMKPN DKPN GPN SKP VDD sky130_fd_pr__pfet_g5v0d10v5 W=9.67 L=2 $ 1/120 of XMPN
 XMDPP DKPP DKPP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2 $ diode of the sensed current
 XMDPN DKPN DKPN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2 $ matched to XMDPP
 XMMPP KPP DKPP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2 $ 1:1 onto the K node
@@ -195,4 +195,5 @@ XPD9 KNP PDH VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 $ clamp off
 XPD10 KNN PDH VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 $ clamp off
 XPD11 KPP PDBH VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 $ clamp off
 XPD12 KPN PDBH VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 $ clamp off
+XPD13 SKP PDH VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5 $ opens the pMOS sense path, whose gates sit at VSS in power-down
 .ends
