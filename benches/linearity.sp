@@ -32,5 +32,11 @@ alter vsweep dc = 0
 dc vone -1 1 2
 let iel = i(v.xload.vmeter)
 wrdata onevolt.txt iel
+
+* common mode at zero drive
+alter vone dc = 0
+op
+let cm_error = 1e3 * abs((v(outp) + v(outn)) / 2 - v(vmid))
+echo "cm_error_mv = $&cm_error"
 .endc
 .end

@@ -25,9 +25,16 @@ Xload outp outn shape electrode_dc
 op
 let at_vdd = 1e3 * abs(i(v.xload.vmeter))
 echo "vdd_ma = $&at_vdd"
+set first = "$&at_vdd"
 alter vrail dc = 0
 op
 let at_vss = 1e3 * abs(i(v.xload.vmeter))
 echo "vss_ma = $&at_vss"
+let at_vdd = $first
+let worst = at_vdd
+if at_vss > at_vdd
+  let worst = at_vss
+end
+echo "worst_ma = $&worst"
 .endc
 .end

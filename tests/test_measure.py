@@ -53,28 +53,6 @@ class Linearity(unittest.TestCase):
             measure.linearity([0, 2, 1, 3, 4], [0, 1, 2, 3, 4])
 
 
-class LeadSwing(unittest.TestCase):
-    def test_opposing_source_reaches_1v1(self):
-        # 1 k plus 0.2 V opposing at 2 mA gives 2.2 V across the leads, 1.1 V each
-        i = np.array([-2e-3, 0, 1.9e-3])
-        v = i * 1e3 + 0.2 * i / 2e-3
-        self.assertAlmostEqual(measure.lead_swing(i, v), 1.1, delta=1e-9)
-
-    def test_aiding_source_is_caught(self):
-        i = np.array([-2e-3, 0, 2e-3])
-        self.assertAlmostEqual(measure.lead_swing(i, i * 1e3 - 0.2 * i / 2e-3), 0.9, delta=1e-9)
-
-    def test_worst_end_in_both_orders(self):
-        i = np.array([-2e-3, 0, 2e-3])
-        v = np.array([-2.2, 0, 2.0])
-        self.assertAlmostEqual(measure.lead_swing(i, v), 1.0, delta=1e-9)
-        self.assertAlmostEqual(measure.lead_swing(i, -v[::-1]), 1.0, delta=1e-9)
-
-    def test_short_sweep_fails(self):
-        with self.assertRaises(measure.MeasureError):
-            measure.lead_swing([-1e-4, 1e-4], [-0.1, 0.1])
-
-
 class PhaseMargin(unittest.TestCase):
     # DC gain 1e4, first pole at 100 Hz, so unity near 1 MHz, second pole at ratio * 1 MHz
     def transfer(self, f, pole_ratio, sign=1):

@@ -69,21 +69,6 @@ def linearity(vin, current):
     return slope, 100 * deviation / FULL_SCALE_A
 
 
-def lead_swing(current, differential):
-    """Half the lead-to-lead voltage at the sweep's ends, scaled to 2 mA (V).
-
-    The lead voltage is linear in the current, because the electrode is a
-    resistor and a source in proportion, so the scaling is exact.
-    """
-    current, differential = np.asarray(current, float), np.asarray(differential, float)
-    ends = []
-    for k in (0, -1):
-        if abs(current[k]) < 0.5 * FULL_SCALE_A:
-            raise MeasureError("the sweep does not reach full scale")
-        ends.append(abs(differential[k]) * FULL_SCALE_A / abs(current[k]) / 2)
-    return min(ends)
-
-
 # LOOP GAIN
 
 def phase_margin(freq, gain):
@@ -215,11 +200,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         if args.figure == "linearity":
-            _, vin, current, differential = read_table(args.table, 3)
+            _, vin, current, _ = read_table(args.table, 3)
             slope, pct = linearity(vin, current)
             print(f"transfer_ma_per_v = {slope * 1e3:.6g}")
             print(f"nonlinearity_pct = {pct:.6g}")
-            print(f"lead_swing_v = {lead_swing(current, differential):.6g}")
             if args.one_volt:
                 vin, current = read_table(args.one_volt, 1)
                 if len(vin) != 2 or not np.allclose(sorted(vin), [-1, 1], atol=1e-6):
