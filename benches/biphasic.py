@@ -39,7 +39,7 @@ def pair(env, code, sign):
     request = FIRST - LEAD
     end_second = FIRST + 2 * WIDTH + GAP
     pins = ["t0", "t1", "t2", "t3", "t4", "ts"]
-    lines = ["biphasic: trimmed 2 mA pair under stim_seq", trim.includes(env), f".include {harness(env)}",
+    lines = ["biphasic: trimmed 2 mA pair under stim_seq", trim.includes(env), trim.DUT, f".include {harness(env)}",
              "Xsupplies vdd dvdd vsup supplies", "Xbias vsup ibias ibias_source",
              f"Vclk clk_src 0 PULSE(0 {dvdd} 0.5u 5n 5n 495n 1u)", "Rclk clk_src clk 100",
              f"Vrst rst_src 0 PWL(0 0 0.2u 0 0.205u {dvdd})", "Rrst rst_src rst_n 100",
@@ -57,7 +57,6 @@ def pair(env, code, sign):
     for pin, level in zip(pins, trim.trim_levels(code, sign, dvdd)):
         lines.append(f"V{pin} {pin}_src 0 {level}")
         lines.append(f"R{pin} {pin}_src {pin} 100")
-    lines.append("Xdut vdd 0 dvdd ibias vin vmid outp outn pd short " + " ".join(pins) + " stim_channel")
     lines.append("Xload outp outn electrode")
     lines += [".control", f"tran 20n {end_second + 4e-6:.9g} 0 50n", "let iel = i(v.xload.vmeter)",
               "wrdata pair.txt iel", ".endc", ".end", ""]

@@ -13,6 +13,11 @@ import sys
 ROOT = os.getcwd()
 CODE_MAX = 31
 
+# The channel is the first instance of every deck, so that a mismatch sample
+# draws the same values for its devices in the trim search and in the run
+# that applies the code found.
+DUT = "Xdut vdd 0 dvdd ibias vin vmid outp outn pd short t0 t1 t2 t3 t4 ts stim_channel"
+
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=10\n"
 
 
@@ -60,13 +65,12 @@ def offsets(env, name, codes):
     """Electrode current at zero input for each (code, sign), in one ngspice session."""
     dvdd = float(env["DVDD"])
     pins = ["t0", "t1", "t2", "t3", "t4", "ts"]
-    lines = [f"{name}: offset at zero input for {len(codes)} trim codes", includes(env),
+    lines = [f"{name}: offset at zero input for {len(codes)} trim codes", includes(env), DUT,
              "Xsupplies vdd dvdd vsup supplies", "Xbias vsup ibias ibias_source",
              "Rvin vmid vin 1k", "Vzero zero 0 0", "Rpd pd 0 100", "Rshort short 0 100"]
     for pin in pins:
         lines.append(f"V{pin} {pin}_src 0 0")
         lines.append(f"R{pin} {pin}_src {pin} 100")
-    lines.append("Xdut vdd 0 dvdd ibias vin vmid outp outn pd short " + " ".join(pins) + " stim_channel")
     lines.append("Xload outp outn zero electrode_dc")
     lines.append(".control")
     for index, (code, sign) in enumerate(codes):

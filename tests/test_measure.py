@@ -139,36 +139,52 @@ class Biphasic(unittest.TestCase):
 
 
 class Wake(unittest.TestCase):
-    def record(self, glitch_hold=15e-6, glitch_sleep=25e-6):
-        t = np.arange(0, 80e-6, 0.01e-6)
-        wake = np.where((t > 5e-6) & (t < 60e-6), 1.8, 0.0)
-        short = np.where((t > 18e-6) & (t < 61e-6), 0.0, 1.8)
-        i = np.where(t > 18e-6, 1e-3 * (1 - np.exp(-(t - 18e-6) / 0.5e-6)), 0.0)
-        i = np.where(t > 50e-6, 0.0, i)
+    # WAKE at 5 us, released with drive at 18 us, shorted again at 41 us,
+    # asleep at 45 us, awake at 55 us and released at zero drive at 70 us
+    def record(self, glitch_hold=15e-6, glitch_release=25e-6):
+        t = np.arange(0, 85e-6, 0.01e-6)
+        wake = np.where((t > 5e-6) & (t < 45e-6) | (t > 55e-6), 1.8, 0.0)
+        gate = np.where((t > 18e-6) & (t < 41e-6) | (t > 70e-6), 0.0, 5.0)
+        i = np.where((t > 18e-6) & (t < 41e-6), 1e-3 * (1 - np.exp(-(t - 18e-6) / 0.5e-6)), 0.0)
         i = i + np.where(np.abs(t - 10e-6) < 0.05e-6, glitch_hold, 0.0)
-        i = i + np.where(np.abs(t - 65e-6) < 0.05e-6, glitch_sleep, 0.0)
-        return t, i, wake, short
+        i = i + np.where(np.abs(t - 72e-6) < 0.05e-6, -glitch_release, 0.0)
+        return t, i, wake, gate
+
+    def measure(self, t, i, wake, gate, release=10e-6):
+        return measure.wake(t, i, wake, gate, 0.9, 2.5, 30e-6, release)
 
     def test_settle_and_glitch(self):
-        t, i, wake, short = self.record()
-        settle, glitch = measure.wake(t, i, wake, short, 0.9, 50e-6)
+        settle, glitch = self.measure(*self.record())
         self.assertAlmostEqual(settle, 13e-6 + 0.5e-6 * math.log(100), delta=0.02e-6)
         self.assertAlmostEqual(glitch, 25e-6, delta=0.1e-6)
 
     def test_glitch_in_both_orders(self):
-        t, i, wake, short = self.record(25e-6, 15e-6)
-        self.assertAlmostEqual(measure.wake(t, i, wake, short, 0.9, 50e-6)[1], 25e-6, delta=0.1e-6)
+        self.assertAlmostEqual(self.measure(*self.record(25e-6, 15e-6))[1], 25e-6, delta=0.1e-6)
 
-    def test_short_never_opens_fails(self):
-        t, i, wake, _ = self.record()
+    def test_drive_phase_is_not_a_glitch(self):
+        # 1 mA flows while the switch is open with drive; it must not be read
+        self.assertLess(self.measure(*self.record(1e-6, 2e-6))[1], 3e-6)
+
+    def test_glitch_past_the_release_window_is_not_read(self):
+        t, i, wake, gate = self.record(1e-6, 2e-6)
+        i = i + np.where(np.abs(t - 82e-6) < 0.05e-6, 40e-6, 0.0)
+        self.assertLess(self.measure(t, i, wake, gate)[1], 3e-6)
+        self.assertAlmostEqual(self.measure(t, i, wake, gate, release=14e-6)[1], 40e-6, delta=0.1e-6)
+
+    def test_missing_zero_drive_release_fails(self):
+        t, i, wake, gate = self.record()
         with self.assertRaises(measure.MeasureError):
-            measure.wake(t, i, wake, np.full_like(t, 1.8), 0.9, 50e-6)
+            self.measure(t, i, wake, np.where(t > 41e-6, 5.0, gate))
+
+    def test_release_window_past_record_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            self.measure(*self.record(), release=20e-6)
 
     def test_wake_edge_direction(self):
         # a WAKE that only falls must not be taken as the wake edge
-        t, i, wake, short = self.record()
+        t, i, wake, gate = self.record()
         with self.assertRaises(measure.MeasureError):
-            measure.wake(t, i, 1.8 - wake * 0 - np.where(t > 5e-6, 1.8, 0.0), short, 0.9, 50e-6)
+            self.measure(t, i, 1.8 - np.where(t > 5e-6, 1.8, 0.0), gate)
 
 
 class Tables(unittest.TestCase):

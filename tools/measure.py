@@ -155,24 +155,29 @@ def settle_time(t, i, start, stop, tolerance=0.01):
     return float(t[min(last + 1, len(t) - 1)] - start)
 
 
-def wake(t, i, wake, short, threshold, stop):
+def wake(t, i, wake, gate, threshold, gate_threshold, stop, release):
     """Settle time (s) from the first WAKE edge, and the largest glitch (A).
 
-    The glitch is the largest |i| while SHORT is closed, when the electrode
-    must carry nothing whatever the drive.
+    The glitch is the largest |i| while the shorting switch's gate holds it
+    closed, and for `release` seconds after its last opening, which the bench
+    makes at zero drive. In both the electrode must carry nothing.
     """
-    t, i = np.asarray(t, float), np.asarray(i, float)
+    t, i, gate = np.asarray(t, float), np.asarray(i, float), np.asarray(gate, float)
     increasing(t, "transient")
     rise = edges(t, wake, threshold, True)
-    opened = edges(t, short, threshold, False)
     if not rise:
         raise MeasureError("WAKE never rises")
-    if not [x for x in opened if x > rise[0]]:
-        raise MeasureError("SHORT never opens after WAKE")
+    opened = [x for x in edges(t, gate, gate_threshold, False) if x > rise[0]]
+    if len(opened) < 2:
+        raise MeasureError("the switch opens fewer than twice after WAKE, so the zero-drive release is missing")
+    if opened[-1] + release > t[-1]:
+        raise MeasureError("the release window runs past the record")
     settle = settle_time(t, i, rise[0], stop)
-    quiet = np.asarray(short) > threshold
-    if not np.any(quiet):
-        raise MeasureError("no sample where the electrode should be quiet")
+    closed = gate > gate_threshold
+    if not np.any(closed):
+        raise MeasureError("the switch is never closed")
+    after = (t >= opened[-1]) & (t <= opened[-1] + release)
+    quiet = closed | after
     return settle, float(np.max(np.abs(i[quiet])))
 
 
@@ -193,10 +198,6 @@ def main(argv=None):
     p.add_argument("--gap", type=float, required=True)
     p.add_argument("--settle", type=float, default=0.0)
     p.add_argument("--prefix", default="")
-    p = sub.add_parser("wake", help="table: time, electrode current, WAKE, SHORT")
-    p.add_argument("table")
-    p.add_argument("--threshold", type=float, required=True)
-    p.add_argument("--stop", type=float, required=True)
     args = parser.parse_args(argv)
     try:
         if args.figure == "linearity":
@@ -225,11 +226,6 @@ def main(argv=None):
                 print(f"net_charge_pct = {net:.6g}")
             if args.prefix != "charge":
                 print(f"amplitude_error_pct = {error:.6g}")
-        elif args.figure == "wake":
-            t, i, wake_v, short_v = read_table(args.table, 3)
-            settle, glitch = wake(t, i, wake_v, short_v, args.threshold, args.stop)
-            print(f"settle_us = {settle * 1e6:.6g}")
-            print(f"glitch_ua = {glitch * 1e6:.6g}")
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1
