@@ -8,7 +8,7 @@ LEAVES := stim_opamp stim_gm stim_cmfb stim_trim_dac stim_short stim_bias
 SCHEMATICS := $(LEAVES:%=xschem/%.sch)
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists schematics check-schematics test unit-test channel-test channel signoff clean
+.PHONY: all netlists schematics check-schematics test unit-test channel-test channel plot-tools signoff clean
 .DELETE_ON_ERROR:
 
 all: netlists seq-image
@@ -45,8 +45,12 @@ unit-test:
 channel-test: all
 	$(PYTHON) -m unittest tests.test_channel -v
 
+# matplotlib is only needed for the plots, so it is installed on first use
+plot-tools:
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
+
 # main job: the channel bench at tt, with a plot of the electrode current
-channel: all
+channel: all plot-tools
 	signoff sim signoff/stim.toml channel --corner tt
 	$(PYTHON) tools/plot_channel.py build/signoff/stim.sim.channel/spec/channel/tt/channel.txt doc/channel_tt.png
 
