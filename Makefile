@@ -8,7 +8,7 @@ LEAVES := stim_opamp stim_gm stim_cmfb stim_trim_dac stim_short stim_bias
 SCHEMATICS := $(LEAVES:%=xschem/%.sch)
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists schematics check-schematics test unit-test channel-test channel plot-tools signoff clean
+.PHONY: all netlists schematics check-schematics test unit-test channel-test channel plot-tools crossings signoff clean
 .DELETE_ON_ERROR:
 
 all: netlists seq-image
@@ -59,6 +59,19 @@ signoff: all
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || exit 1; \
+	done
+
+# each block's shortest bench once at the crossings of the ranges, outside CI;
+# the figures go to build/crossings/ and doc/crossings.md records them
+CROSSINGS := ss,ff_low,ss_rlow,ff_rhigh
+CROSSING_BENCHES := drive_error drive_loop linearity headroom overload cmfb_loop quiescent powerdown trim wake
+
+crossings: all
+	@mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do \
+	  signoff sim signoff/crossings/stim.toml $$bench --corner $(CROSSINGS) --samples 1 \
+	    >build/crossings/$$bench.log 2>&1; \
+	  grep -E '^(row|$$bench) ' build/crossings/$$bench.log; \
 	done
 
 test: unit-test check-schematics seq-test channel-test signoff
