@@ -14,6 +14,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 all: netlists seq-image
 
 include mk/seq.mk
+include mk/layout.mk
 
 netlists: $(NETLISTS)
 
