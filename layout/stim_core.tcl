@@ -357,11 +357,11 @@ proc chain {first prefix count last} {
     return $nodes
 }
 
-# Attenuator string: 8 units to the gate and 3 to the bias node.
+# Attenuator string: 9 units to the gate and 2 to the bias node.
 proc attenuator {top prefix gate bottom} {
     set nodes [list $top]
-    for {set i 1} {$i < 8} {incr i} { lappend nodes ${prefix}_$i }
-    lappend nodes $gate ${prefix}_b1 ${prefix}_b2 $bottom
+    for {set i 1} {$i < 9} {incr i} { lappend nodes ${prefix}_$i }
+    lappend nodes $gate ${prefix}_b1 $bottom
     return $nodes
 }
 
@@ -435,16 +435,16 @@ proc make_cap {cell w l} {
     return [dict create kind cap cell $cell bbox [cell_bbox $cell] plate $plate bottom $bottom]
 }
 
-# Both plates rise on metal4 from the top edge of their metal4.
-proc wire_cap {info dx dy top_net bottom_net} {
+# Both plates rise on metal4 from the edge of their metal4 that faces the channel.
+proc wire_cap {info dx dy top_net bottom_net {side up}} {
     lassign [dict get $info plate] x1 y1 x2 y2
     set x [expr {$x1 + $dx + 200}]
-    set y [expr {$y2 + $dy - 40}]
-    lappend pins [list $top_net $x $y m4 up]
+    set y [expr {$side eq "up" ? $y2 + $dy - 40 : $y1 + $dy + 40}]
+    lappend pins [list $top_net $x $y m4 $side]
     lassign [dict get $info bottom] x1 y1 x2 y2
     set x [expr {($x1 + $x2) / 2 + $dx}]
-    set y [expr {$y2 + $dy - 40}]
-    lappend pins [list $bottom_net $x $y m4 up]
+    set y [expr {$side eq "up" ? $y2 + $dy - 40 : $y1 + $dy + 40}]
+    lappend pins [list $bottom_net $x $y m4 $side]
     return $pins
 }
 
@@ -483,7 +483,7 @@ lappend rows [list \
     [nmos XMTP TP IBGM VSS VSS 8 8] \
     [nmos XMSF VBN IBGM VSS VSS 64 8 4] \
     [nmos XMSN VBN RNI VSS VSS 4 1] \
-    [nmos XMB6 VCN VCN VSS VSS 1 6] \
+    [nmos XMB6 VCN VCN VSS VSS 1.65 6] \
     [nmos XMLN1 ODN ODN VSS VSS 2 2] \
     [nmos XMLN2 RNO ODN VSS VSS 2 2] \
     [list [make_pocket PTUB [list [nmos XMAP1 ODP GPR TP TP 10 2] [nmos XMAP2 RPO REFP TP TP 10 2]]] wire_pocket VDD] \
@@ -493,6 +493,16 @@ lappend rows [list \
     [nmos XPD5 VCN PDH VSS VSS 2 0.5] \
     [nmos XPD7 OUTP PDH VSS VSS 2 0.5] \
     [nmos XPD8 OUTN PDH VSS VSS 2 0.5] \
+    [nmos XMLNP KNP IBGM VSS VSS 38.7 8] \
+    [nmos XMLNN KNN IBGM VSS VSS 38.7 8] \
+    [nmos XMCNP GNP KNP VSS VSS 2 1] \
+    [nmos XMCNN GNN KNN VSS VSS 2 1] \
+    [nmos XMDPP DKPP DKPP VSS VSS 4 2] \
+    [nmos XMMPP KPP DKPP VSS VSS 4 2] \
+    [nmos XMMPN KPN DKPN VSS VSS 4 2] \
+    [nmos XMDPN DKPN DKPN VSS VSS 4 2] \
+    [nmos XPD9 KNP PDH VSS VSS 2 0.5] \
+    [nmos XPD10 KNN PDH VSS VSS 2 0.5] \
     [nmos CXMB0 IBCM IBCM VSS VSS 16 8] \
     [nmos CXMB1 PBC IBCM VSS VSS 16 8] \
     [nmos CXMN1 DN1 DN1 VSS VSS 2 2] \
@@ -503,13 +513,18 @@ lappend rows [list \
     [nmos CXPD3 DN PDH VSS VSS 2 0.5] \
     [nmos CXPD5 DN1 PDH VSS VSS 2 0.5] \
     [list [make_cap XCCN 30 30] wire_cap RNO VSS] \
-    [list [make_cap XCCP 30 30] wire_cap RPO VDD] \
+    [list [make_cap XCKNP 30 30] wire_cap KNP VSS] \
+    [list [make_cap XCKNN 30 30] wire_cap KNN VSS] \
+    [list [make_cap CXCZ 12 12] wire_cap S1 S2] \
 ]
 
-# ROW 1: NMOS OUTPUT PAIR AND ITS REPLICA
+# ROW 1: NMOS OUTPUT PAIR, ITS REPLICA AND THE CLAMP'S SENSE DEVICES
 lappend rows [list \
-    [pair n XMNPN 14 10 2 VSS GNP GNN XNP XNN up] \
-    [nmos XMRN REFN REFN VSS VSS 7 2] \
+    [nmos XMKNP DKNP GNP VSS VSS 3.5 2] \
+    [pair n XMNPN 21 10 2 VSS GNP GNN XNP XNN up] \
+    [nmos XMKNN DKNN GNN VSS VSS 3.5 2] \
+    [nmos XMRN RNC REFN VSS VSS 7 2] \
+    [nmos XMRNC REFN VCN RNC VSS 4.67 0.5] \
 ]
 
 # ROW 2: NMOS CASCODES, IN LINE ABOVE THE PAIR
@@ -536,13 +551,14 @@ lappend rows [list [list [make_res R20 20 68] wire_res $strings20 {0 1 66 67} VS
 lappend rows [list \
     [pmos XMB2 PBG PBG VDD VDD 40 8] \
     [pmos XMB5 VCN PBG VDD VDD 40 8] \
-    [pmos XMB7 REFN PBG VDD VDD 80 8 2] \
+    [pmos XMB7 R7 PBG VDD VDD 81.6 8 2] \
+    [pmos XMB7C REFN VCP R7 VDD 20 1] \
     [pmos XMTN TN PBG VDD VDD 20 8] \
-    [pmos XMSFR VBPR PBG VDD VDD 120 8 3] \
-    [pmos XMSFM CMC PBG VDD VDD 120 8 3] \
+    [pmos XMSFR VBPR PBG VDD VDD 80 8 2] \
+    [pmos XMSFM CMC PBG VDD VDD 80 8 2] \
     [pmos XMSPR VBPR RPI VDD VDD 10 1] \
     [pmos XMSPM CMC RPO VDD VDD 10 1] \
-    [pmos XMB4 VCP VCP VDD VDD 1 2] \
+    [pmos XMB4 VCP VCP VDD VDD 1.2 2] \
     [pmos XMLP1 ODP ODP VDD VDD 5 2] \
     [pmos XMLP2 RPO ODP VDD VDD 5 2] \
     [pmos XMAN1 ODN GNR TN TN 10 2] \
@@ -551,6 +567,17 @@ lappend rows [list \
     [pmos XPD2 PBG PDBH VDD VDD 2 0.5] \
     [pmos XPD4 RPO PDBH VDD VDD 2 0.5] \
     [pmos XPD6 VCP PDBH VDD VDD 2 0.5] \
+    [pmos XMDNP DKNP DKNP VDD VDD 10 2] \
+    [pmos XMMNP KNP DKNP VDD VDD 10 2] \
+    [pmos XMMNN KNN DKNN VDD VDD 10 2] \
+    [pmos XMDNN DKNN DKNN VDD VDD 10 2] \
+    [pmos XMLPP KPP PBG VDD VDD 96.7 8 2] \
+    [pmos XMLPN KPN PBG VDD VDD 96.7 8 2] \
+    [pmos XMCPP GPP KPP VDD VDD 5 1] \
+    [pmos XMCPN GPN KPN VDD VDD 5 1] \
+    [pmos XPD11 KPP PDBH VDD VDD 2 0.5] \
+    [pmos XPD12 KPN PDBH VDD VDD 2 0.5] \
+    [pmos XPD13 SKP PDH VDD VDD 20 0.5] \
     [pmos CXMB2 PBC PBC VDD VDD 40 8] \
     [pmos CXMT1 S1 PBC VDD VDD 20 8] \
     [pmos CXM1 DN1 CMI S1 S1 20 2] \
@@ -560,6 +587,9 @@ lappend rows [list \
     [pmos CXMP2 CMC DP VDD VDD 5 2] \
     [pmos CXPD2 PBC PDBH VDD VDD 2 0.5] \
     [pmos CXPD4 DP PDBH VDD VDD 2 0.5] \
+    [list [make_cap XCCP 30 30] wire_cap RPO VDD down] \
+    [list [make_cap XCKPP 30 30] wire_cap KPP VDD down] \
+    [list [make_cap XCKPN 30 30] wire_cap KPN VDD down] \
 ]
 
 # ROW 5: 10 UM STRINGS (PMOS ATTENUATORS AND THEIR REPLICA) AND THE DEGENERATION
@@ -577,13 +607,13 @@ set rdg_out {}
 for {set i 0} {$i < 10} {incr i} { lappend rdg_out [expr {2 + 2 * $i}] }
 set rdg_back {}
 for {set i 0} {$i < 10} {incr i} { lappend rdg_back [expr {21 - 2 * $i}] }
-set strings40 [list \
+set strings60 [list \
     [list [chain S1 RDG 10 RDG_10] $rdg_out {S1 RDG_10}] \
     [list [concat RDG_10 [lmap i {11 12 13 14 15 16 17 18 19} {string cat RDG_ $i}] S2] $rdg_back {RDG_10 S2}] \
 ]
 lappend rows [list \
     [list [make_res R10 10 48] wire_res $strings10 {0 1 46 47} VSS] \
-    [list [make_res R40 40 24] wire_res $strings40 {0 1 22 23} VSS] \
+    [list [make_res R60 60 24] wire_res $strings60 {0 1 22 23} VSS] \
 ]
 
 # ROW 6: PMOS CASCODES, IN LINE BELOW THE PAIR
@@ -592,10 +622,13 @@ lappend rows [list \
     [cascode p XMPCN 780 0.5 78 OUTN VCP XPN VDD down] \
 ]
 
-# ROW 7: PMOS OUTPUT PAIR AND ITS REPLICA
+# ROW 7: PMOS OUTPUT PAIR, ITS REPLICA AND THE CLAMP'S SENSE DEVICES
 lappend rows [list \
-    [pair p XMPPN 39 10 2 VDD GPP GPN XPP XPN down] \
-    [pmos XMRP REFP REFP VDD VDD 19.5 2 2] \
+    [pmos XMKPP DKPP GPP SKP VDD 9.67 2] \
+    [pair p XMPPN 58 10 2 VDD GPP GPN XPP XPN down] \
+    [pmos XMKPN DKPN GPN SKP VDD 9.67 2] \
+    [pmos XMRP RPC REFP VDD VDD 19.5 2 2] \
+    [pmos XMRPC REFP VCP RPC VDD 13 0.5] \
 ]
 
 # TOP CELL
@@ -761,4 +794,5 @@ foreach net $ports {
 select top cell
 puts "stim_core bbox [box values]"
 save $out_dir/stim_core
+gds write $out_dir/stim_core.gds
 quit -noprompt

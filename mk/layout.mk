@@ -11,3 +11,40 @@ build/layout/stim_core.mag: layout/stim_core.tcl
 	LAYOUT_DIR=build/layout magic -dnull -noconsole -rcfile $(MAGICRC) $< >build/layout/magic.log 2>&1 \
 	  || { tail -20 build/layout/magic.log; exit 1; }
 	@grep -q '^<< end >>' $@ || { echo "Magic wrote no stim_core (see build/layout/magic.log)"; exit 1; }
+
+# PICTURE
+# KLayout's own viewer draws the GDS with the kit's layer colours off; the
+# layers shown are the wells, diffusion, poly, li and metals 1 to 4.
+PYTHON_EXE ?= python3
+define LAYOUT_PLOT
+import sys
+import klayout.lay as lay
+view = lay.LayoutView()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "false")
+view.load_layout(sys.argv[1], True)
+view.clear_layers()
+colours = {(64, 20): 0xc0c0ff, (68, 20): 0x0000c0, (69, 20): 0x00a000, (70, 20): 0xc06000,
+           (71, 20): 0xa000a0, (67, 20): 0x8080ff, (66, 20): 0xff0000, (65, 20): 0x40c040,
+           (89, 44): 0xff8000}
+for (layer, datatype), colour in colours.items():
+    props = lay.LayerPropertiesNode()
+    props.source = f"{layer}/{datatype}@1"
+    props.fill_color = colour
+    props.frame_color = colour
+    props.dither_pattern = 0
+    props.transparent = True
+    view.insert_layer(view.end_layers(), props)
+view.max_hier()
+view.zoom_fit()
+view.save_image(sys.argv[2], 1000, 780)
+endef
+export LAYOUT_PLOT
+
+layout-plot: doc/stim_core_layout.png
+
+build/layout/stim_core.gds: build/layout/stim_core.mag
+
+doc/stim_core_layout.png: build/layout/stim_core.gds
+	$(PYTHON_EXE) -c "$$LAYOUT_PLOT" $< $@
