@@ -48,3 +48,6 @@ build/layout/stim_core.gds: build/layout/stim_core.mag
 
 doc/stim_core_layout.png: build/layout/stim_core.gds
 	$(PYTHON_EXE) -c "$$LAYOUT_PLOT" $< $@
+
+# the drawn core's configuration needs its layout
+signoff: layout
