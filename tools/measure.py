@@ -69,21 +69,6 @@ def linearity(vin, current):
     return slope, 100 * deviation / FULL_SCALE_A
 
 
-def lead_swing(current, differential):
-    """Half the lead-to-lead voltage at the sweep's ends, scaled to 2 mA (V).
-
-    The lead voltage is linear in the current, because the electrode is a
-    resistor and a source in proportion, so the scaling is exact.
-    """
-    current, differential = np.asarray(current, float), np.asarray(differential, float)
-    ends = []
-    for k in (0, -1):
-        if abs(current[k]) < 0.5 * FULL_SCALE_A:
-            raise MeasureError("the sweep does not reach full scale")
-        ends.append(abs(differential[k]) * FULL_SCALE_A / abs(current[k]) / 2)
-    return min(ends)
-
-
 # LOOP GAIN
 
 def phase_margin(freq, gain):
@@ -170,24 +155,29 @@ def settle_time(t, i, start, stop, tolerance=0.01):
     return float(t[min(last + 1, len(t) - 1)] - start)
 
 
-def wake(t, i, wake, short, threshold, stop):
+def wake(t, i, wake, gate, threshold, gate_threshold, stop, release):
     """Settle time (s) from the first WAKE edge, and the largest glitch (A).
 
-    The glitch is the largest |i| while SHORT is closed, when the electrode
-    must carry nothing whatever the drive.
+    The glitch is the largest |i| while the shorting switch's gate holds it
+    closed, and for `release` seconds after its last opening, which the bench
+    makes at zero drive. In both the electrode must carry nothing.
     """
-    t, i = np.asarray(t, float), np.asarray(i, float)
+    t, i, gate = np.asarray(t, float), np.asarray(i, float), np.asarray(gate, float)
     increasing(t, "transient")
     rise = edges(t, wake, threshold, True)
-    opened = edges(t, short, threshold, False)
     if not rise:
         raise MeasureError("WAKE never rises")
-    if not [x for x in opened if x > rise[0]]:
-        raise MeasureError("SHORT never opens after WAKE")
+    opened = [x for x in edges(t, gate, gate_threshold, False) if x > rise[0]]
+    if len(opened) < 2:
+        raise MeasureError("the switch opens fewer than twice after WAKE, so the zero-drive release is missing")
+    if opened[-1] + release > t[-1]:
+        raise MeasureError("the release window runs past the record")
     settle = settle_time(t, i, rise[0], stop)
-    quiet = np.asarray(short) > threshold
-    if not np.any(quiet):
-        raise MeasureError("no sample where the electrode should be quiet")
+    closed = gate > gate_threshold
+    if not np.any(closed):
+        raise MeasureError("the switch is never closed")
+    after = (t >= opened[-1]) & (t <= opened[-1] + release)
+    quiet = closed | after
     return settle, float(np.max(np.abs(i[quiet])))
 
 
@@ -208,18 +198,13 @@ def main(argv=None):
     p.add_argument("--gap", type=float, required=True)
     p.add_argument("--settle", type=float, default=0.0)
     p.add_argument("--prefix", default="")
-    p = sub.add_parser("wake", help="table: time, electrode current, WAKE, SHORT")
-    p.add_argument("table")
-    p.add_argument("--threshold", type=float, required=True)
-    p.add_argument("--stop", type=float, required=True)
     args = parser.parse_args(argv)
     try:
         if args.figure == "linearity":
-            _, vin, current, differential = read_table(args.table, 3)
+            _, vin, current, _ = read_table(args.table, 3)
             slope, pct = linearity(vin, current)
             print(f"transfer_ma_per_v = {slope * 1e3:.6g}")
             print(f"nonlinearity_pct = {pct:.6g}")
-            print(f"lead_swing_v = {lead_swing(current, differential):.6g}")
             if args.one_volt:
                 vin, current = read_table(args.one_volt, 1)
                 if len(vin) != 2 or not np.allclose(sorted(vin), [-1, 1], atol=1e-6):
@@ -241,11 +226,6 @@ def main(argv=None):
                 print(f"net_charge_pct = {net:.6g}")
             if args.prefix != "charge":
                 print(f"amplitude_error_pct = {error:.6g}")
-        elif args.figure == "wake":
-            t, i, wake_v, short_v = read_table(args.table, 3)
-            settle, glitch = wake(t, i, wake_v, short_v, args.threshold, args.stop)
-            print(f"settle_us = {settle * 1e6:.6g}")
-            print(f"glitch_ua = {glitch * 1e6:.6g}")
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1
