@@ -70,9 +70,11 @@ CROSSING_BENCHES := drive_error drive_loop linearity headroom overload cmfb_loop
 crossings: all
 	@mkdir -p build/crossings
 	@for bench in $(CROSSING_BENCHES); do \
-	  signoff sim signoff/crossings/stim.toml $$bench --corner $(CROSSINGS) --samples 1 \
+	  case $$bench in trim|wake) samples=2;; *) samples=0;; esac; \
+	  signoff sim signoff/crossings/stim.toml $$bench --corner $(CROSSINGS) --samples $$samples \
 	    >build/crossings/$$bench.log 2>&1; \
-	  grep -E '^(row|$$bench) ' build/crossings/$$bench.log; \
+	  grep -E "^(row|$$bench) " build/crossings/$$bench.log \
+	    || { echo "crossings: $$bench gave no figures (build/crossings/$$bench.log)"; exit 1; }; \
 	done
 
 test: unit-test check-schematics seq-test channel-test signoff

@@ -14,8 +14,7 @@ Xbias VDD VSS DVDD IBIAS PD VMID PDH PDBH IBGM IBCM IBA1 IBA2 IBTRIM stim_bias
 Xdrive VDD VSS VIN VMID VP VN IBA1 IBA2 PDH PDBH FB1 FB2 SUM stim_drive_core
 
 * TRANSCONDUCTOR AND COMMON-MODE LOOP
-Xgm VDD VSS VP VN OUTPI OUTNI CMC IBGM SHH SHBH PDH PDBH RNO RNI RPO RPI stim_gm
-Xcmfb VDD VSS OUTPI OUTNI VMID CMS CMI CMC IBCM PDH PDBH stim_cmfb
+Xgmcore VDD VSS VP VN OUTPI OUTNI VMID IBGM IBCM SHH SHBH PDH PDBH RNO RNI RPO RPI CMS CMI stim_core
 
 * SHORTING SWITCH AND TRIM
 Xshort VDD VSS DVDD OUTPI OUTNI SHORT SHH SHBH stim_short
@@ -27,9 +26,10 @@ Rw_outp OUTPI OUTP 2
 Rw_outn OUTNI OUTN 2
 
 * WIRE LOAD ESTIMATES
-Cw_outp OUTPI VSS 300f
-Cw_outn OUTNI VSS 300f
-Cw_cmc CMC VSS 50f
+* The drawn core carries its own output metal, CMC and the CMFB sense node, so
+* only the straps from the core to the switch, the DAC and the pads remain.
+Cw_outp OUTPI VSS 150f
+Cw_outn OUTNI VSS 150f
 Cw_vmid VMID VSS 150f
 Cw_pdh PDH VSS 200f
 Cw_pdbh PDBH VSS 200f
@@ -41,7 +41,6 @@ Cw_iba1 IBA1 VSS 30f
 Cw_iba2 IBA2 VSS 30f
 Cw_ibtrim IBTRIM VSS 30f
 Cw_ibias IBIAS VSS 50f
-Cw_cms CMS VSS 20f
 .ends stim_channel_core
 
 * CHANNEL

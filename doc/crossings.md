@@ -1,0 +1,37 @@
+# Crossings
+
+Each block's shortest bench was run once at the crossings that the specification's ranges allow, on top of the five corners of the sign-off. `make crossings` runs them through signoff/crossings/stim.toml, which adds three corners to the channel's configuration; the run is not part of CI.
+
+| Corner | Devices | VDD | Temperature | Passives |
+|---|---|---|---|---|
+| ss | ss | 4.5 V | 0 C | high |
+| ff_low | ff | 4.5 V | 85 C | low |
+| ss_rlow | ss | 4.5 V | 0 C | low |
+| ff_rhigh | ff | 5.5 V | 85 C | high |
+
+Slow and cold is the sign-off corner ss itself. trim and wake ran their nominal case and two mismatch samples at each crossing, the other benches the nominal case only.
+
+## Results
+
+Figures from one `make crossings` run on the schematic of this design (drive clamp, 1.2 mA pairs, CMFB with its zero), before the core was drawn. Worst value over the four corners, with where it fell.
+
+| Bench | Row | Limit | Worst | Where |
+|---|---|---|---|---|
+| drive_error | drive_error | ≤ 2 mV | 0.79 mV | ff_low |
+| drive_loop | drive_stability | ≥ 45° | 78.0° | ff_low |
+| linearity | nonlinearity | ≤ 1.5 % | 0.73 % | ff_low |
+| linearity | nonlinearity_stretch | ≤ 0.75 % | 0.73 % | ff_low |
+| linearity | one_volt_current | ≥ 2 mA | 2.18 mA | ff_low |
+| linearity | cm_error | ≤ 20 mV | 41.0 mV (missed) | ff_rhigh |
+| headroom | headroom | ≥ 0.1 V | 0.115 V | ff_low |
+| overload | overload | ≤ 3 mA | 2.81 mA | ff_rhigh |
+| cmfb_loop | cmfb_phase_margin | ≥ 50° | 61.0° | ss_rlow |
+| quiescent | quiescent_current | ≤ 4 mA | 3.81 mA | ff_rhigh |
+| powerdown | powerdown_current | ≤ 2 µA | 0.037 µA | ff_rhigh |
+| trim | offset_trimmed | ≤ 5 µA | 1.31 µA | ff_low, sample 1 |
+| wake | wake_time | ≤ 20 µs | 15.7 µs | ss |
+| wake | wake_glitch_mismatch | ≤ 20 µA | 3.38 µA | ff_low, sample 1 |
+
+Every block keeps working at every crossing. One own row is missed: the output common mode at zero drive sits 30 mV from VMID at ss_rlow and 41 mV at ff_rhigh, against 20 mV (5.6 mV at ff_low, 12 mV at ss). At the five sign-off corners it stays within 12 mV. The error follows the passives against the devices, not the CMFB's transconductance alone, so a larger loop gain would only halve it. The case stays open in signoff/pending.
+
+The quiescent current at the typical corner is judged there only, but 3.81 mA at ff_rhigh shows how little of the 4 mA is left at fast devices on the high supply.
