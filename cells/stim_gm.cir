@@ -142,7 +142,7 @@ XMAP1 ODP GPR TP TP sky130_fd_pr__nfet_g5v0d10v5 W=10 L=2 $ body on source for i
 XMAP2 RPO REFP TP TP sky130_fd_pr__nfet_g5v0d10v5 W=10 L=2 $ matched to XMAP1
 XMLP1 ODP ODP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=5 L=2 $ mirror load
 XMLP2 RPO ODP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=5 L=2 $ mirror load
-XCCP RPO VDD sky130_fd_pr__cap_mim_m3_1 W=30 L=30 $ 1.8 pF dominant pole of the replica loop
+XCCP RPO VDD sky130_fd_pr__cap_mim_m3_1 W=42 L=42 $ 3.5 pF dominant pole, low enough for the parasitic pole of the drawn replica strings
 XMSFR VBPR PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=80 L=8 nf=2 $ fixed 20 uA of the 30 to 45 uA that the replica strings take
 XMSPR VBPR RPI VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1 $ controlled part
 XMSFM CMC PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=80 L=8 nf=2 $ matched to XMSFR

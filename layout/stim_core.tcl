@@ -587,7 +587,7 @@ lappend rows [list \
     [pmos CXMP2 CMC DP VDD VDD 5 2] \
     [pmos CXPD2 PBC PDBH VDD VDD 2 0.5] \
     [pmos CXPD4 DP PDBH VDD VDD 2 0.5] \
-    [list [make_cap XCCP 30 30] wire_cap RPO VDD down] \
+    [list [make_cap XCCP 42 42] wire_cap RPO VDD down] \
     [list [make_cap XCKPP 30 30] wire_cap KPP VDD down] \
     [list [make_cap XCKPN 30 30] wire_cap KPN VDD down] \
 ]
