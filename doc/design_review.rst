@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the requirements before design work, and a second review of the plan added cases S1 to S3. Each case below names the test or run that covers it. Figures are from the schematic.
+The plan was reviewed against the requirements before design work, and a second review of the plan added cases S1 to S3. A review of the first landed channel, by reading it and by short runs of single benches, added R13 to R20. Each case below names the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -44,8 +44,8 @@ The plan was reviewed against the requirements before design work, and a second 
    * - R7
      - An input at a rail drives twice full scale.
      - Serious
-     - Not built yet. The overload deck stays in the tests as a listed miss.
-     - tests/test_channel.py (known miss), signoff/pending.
+     - A 1/120 copy of each output device is mirrored onto a 24.2 µA reference; past it the clamp pulls that gate back, so the strong device stops near 2.9 mA. See R17.
+     - Own row overload at every corner.
    * - R8
      - Loop benches miss the end-of-phase operating point.
      - Serious
@@ -69,8 +69,8 @@ The plan was reviewed against the requirements before design work, and a second 
    * - R12
      - L = 1 µm misses the stretch row.
      - Minor
-     - L = 2 µm; the CMFB transconductance was halved for margin.
-     - linearity (stretch, still missed at 1.30 %), cmfb_loop.
+     - L = 2 µm. The compression turned out to be mobility loss in the output devices, so the pairs now run 1.2 mA at 1.5 times the width, with a 5.5:1 attenuator (three recorded attempts).
+     - linearity and core (stretch row), cmfb_loop.
    * - S1
      - SHORT opens up to 3 cycles after SHORT_REQ falls, so a pulse that starts with it loses up to 6 nC.
      - Serious
@@ -80,9 +80,49 @@ The plan was reviewed against the requirements before design work, and a second 
      - The source in place of the 1 µF aided the drive and hid 0.2 V of headroom.
      - Serious
      - The source opposes the current, in proportion to it in the DC sweep.
-     - Own row lead_swing (leads at VMID ± 1.1 V at 2 mA).
+     - The lead-swing row that first covered it could not fail (R14); the own row headroom replaces it.
    * - S3
      - ±1 V gave only 1.76 mA at 85 C and benches overdrove VIN.
      - Serious
      - Attenuator ratio 3.67:1; benches never pass ±1 V.
      - Own row one_volt_current (2.15 mA at sf).
+   * - R13
+     - The leaf schematics were grids of symbols written by a program from device lists, with no wires.
+     - Serious
+     - stim_gm, stim_cmfb and the new leaf stim_core are drawn in xschem by signal flow, with buses for unit strings. Their device lists went after one netgen comparison. The other four leaves follow.
+     - The comparison recorded in the design notes; make check-schematics for the four leaves still generated.
+   * - R14
+     - The lead-swing row printed 1.1 V whatever the circuit did, and the nMOS cascode kept 0.11 V of Vds at full scale (sf).
+     - Serious
+     - VCN and VCP re-centred so the pair and its cascode share the margin.
+     - Own row headroom, least Vds − Vdsat at ±2 mA with the opposing source, every corner.
+   * - R15
+     - At ±1.15 V of input the op-amps erred by 25 mV (sf), because the class-A sink could not take the strings' current.
+     - Serious
+     - Input range ±1 V; output sink raised to 160 µA.
+     - Own row drive_error (within 2 mV over ±1 V, every corner).
+   * - R16
+     - The wake glitch row passed by accident: untrimmed, read against the logic pin, and with no zero-drive release.
+     - Serious
+     - wake is a command bench that trims first, keys the window to the switch gate, and releases a second time at zero drive. The channel is the first instance of every trimmed deck, so a mismatch sample draws the same values in the trim search and in the transient.
+     - wake_glitch, and own row wake_glitch_mismatch with 10 samples at every corner.
+   * - R17
+     - VIN at a rail drove 3.65 mA (tt) and 4.29 mA (fs).
+     - Serious
+     - The drive clamp of R7.
+     - Own row overload at every corner.
+   * - R18
+     - The transfer spans about 30 % over the corners, and no row shows it.
+     - Minor
+     - No gain accuracy is specified. The transfer at each corner is printed by linearity and goes into the datasheet with the model.
+     - linearity (transfer_ma_per_v); the model bench when it is built.
+   * - R19
+     - The output common mode sat 61 to 84 mV under VMID at zero drive.
+     - Minor
+     - The cause was a 3.5 % difference between the nMOS and pMOS replica references that followed VDD. The nMOS reference is cascoded and sized against it, and the replicas are cascoded like the outputs.
+     - Own row cm_error (20 mV) in linearity. Still missed at two crossings (see Crossings).
+   * - R20
+     - The op-amp loop margin was 45.5° at ff.
+     - Minor
+     - The larger output sink keeps the output pFET conducting, so the compensation zero stays in the left half plane.
+     - drive_loop at every corner.
