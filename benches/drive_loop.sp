@@ -7,52 +7,50 @@ drive_loop: loop gain of A1 and A2 in the channel at zero and full-scale drive
 Vsup vsup 0 {vdd}
 Vtest test 0 dc 0 ac 1
 
-* A1 LOOP
-Xa1_zero vsup t_a1_zero sum_a1_zero vp_a1_zero sum_a1_zero cms_a1_zero cms_a1_zero rn_a1_zero rn_a1_zero rp_a1_zero rp_a1_zero loop_fixture drive=0
-Lb_a1_zero vp_a1_zero t_a1_zero 1e9
-Cb_a1_zero test t_a1_zero 1
-Xa1_pos vsup t_a1_pos sum_a1_pos vp_a1_pos sum_a1_pos cms_a1_pos cms_a1_pos rn_a1_pos rn_a1_pos rp_a1_pos rp_a1_pos loop_fixture drive=1
-Lb_a1_pos vp_a1_pos t_a1_pos 1e9
-Cb_a1_pos test t_a1_pos 1
-Xa1_neg vsup t_a1_neg sum_a1_neg vp_a1_neg sum_a1_neg cms_a1_neg cms_a1_neg rn_a1_neg rn_a1_neg rp_a1_neg rp_a1_neg loop_fixture drive=-1
-Lb_a1_neg vp_a1_neg t_a1_neg 1e9
-Cb_a1_neg test t_a1_neg 1
+* DRIVE
+* One fixture per loop, run at the three drives in turn, so that only three
+* copies of the channel are in memory at once.
+Vdrive drive 0 0
 
-* A2 LOOP
-Xa2_zero vsup vp_a2_zero t_a2_zero vp_a2_zero sum_a2_zero cms_a2_zero cms_a2_zero rn_a2_zero rn_a2_zero rp_a2_zero rp_a2_zero loop_fixture drive=0
-Lb_a2_zero sum_a2_zero t_a2_zero 1e9
-Cb_a2_zero test t_a2_zero 1
-Xa2_pos vsup vp_a2_pos t_a2_pos vp_a2_pos sum_a2_pos cms_a2_pos cms_a2_pos rn_a2_pos rn_a2_pos rp_a2_pos rp_a2_pos loop_fixture drive=1
-Lb_a2_pos sum_a2_pos t_a2_pos 1e9
-Cb_a2_pos test t_a2_pos 1
-Xa2_neg vsup vp_a2_neg t_a2_neg vp_a2_neg sum_a2_neg cms_a2_neg cms_a2_neg rn_a2_neg rn_a2_neg rp_a2_neg rp_a2_neg loop_fixture drive=-1
-Lb_a2_neg sum_a2_neg t_a2_neg 1e9
-Cb_a2_neg test t_a2_neg 1
+* A1 LOOP, OPEN AT ITS INVERTING INPUT
+Xa1 vsup drive t_a1 sum_a1 vp_a1 sum_a1 cms_a1 cms_a1 rn_a1 rn_a1 rp_a1 rp_a1 loop_fixture
+Lb_a1 vp_a1 t_a1 1e9
+Cb_a1 test t_a1 1
+
+* A2 LOOP, OPEN AT ITS INVERTING INPUT
+Xa2 vsup drive vp_a2 t_a2 vp_a2 sum_a2 cms_a2 cms_a2 rn_a2 rn_a2 rp_a2 rp_a2 loop_fixture
+Lb_a2 sum_a2 t_a2 1e9
+Cb_a2 test t_a2 1
 
 .control
 set wr_singlescale
+alter vdrive dc = 0
 ac dec 20 1 1g
-let t_gain = -v(vp_a1_zero) / v(t_a1_zero)
+let t_gain = -v(vp_a1) / v(t_a1)
 let t_re = real(t_gain)
 let t_im = imag(t_gain)
 wrdata loop_a1_zero.txt t_re t_im
-let t_gain = -v(vp_a1_pos) / v(t_a1_pos)
-let t_re = real(t_gain)
-let t_im = imag(t_gain)
-wrdata loop_a1_pos.txt t_re t_im
-let t_gain = -v(vp_a1_neg) / v(t_a1_neg)
-let t_re = real(t_gain)
-let t_im = imag(t_gain)
-wrdata loop_a1_neg.txt t_re t_im
-let t_gain = -v(sum_a2_zero) / v(t_a2_zero)
+let t_gain = -v(sum_a2) / v(t_a2)
 let t_re = real(t_gain)
 let t_im = imag(t_gain)
 wrdata loop_a2_zero.txt t_re t_im
-let t_gain = -v(sum_a2_pos) / v(t_a2_pos)
+alter vdrive dc = 1
+ac dec 20 1 1g
+let t_gain = -v(vp_a1) / v(t_a1)
+let t_re = real(t_gain)
+let t_im = imag(t_gain)
+wrdata loop_a1_pos.txt t_re t_im
+let t_gain = -v(sum_a2) / v(t_a2)
 let t_re = real(t_gain)
 let t_im = imag(t_gain)
 wrdata loop_a2_pos.txt t_re t_im
-let t_gain = -v(sum_a2_neg) / v(t_a2_neg)
+alter vdrive dc = -1
+ac dec 20 1 1g
+let t_gain = -v(vp_a1) / v(t_a1)
+let t_re = real(t_gain)
+let t_im = imag(t_gain)
+wrdata loop_a1_neg.txt t_re t_im
+let t_gain = -v(sum_a2) / v(t_a2)
 let t_re = real(t_gain)
 let t_im = imag(t_gain)
 wrdata loop_a2_neg.txt t_re t_im
