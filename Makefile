@@ -3,9 +3,10 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
-LEAVES := stim_opamp stim_gm stim_cmfb stim_trim_dac stim_short stim_bias
+LEAVES := stim_opamp stim_gm stim_cmfb stim_core stim_trim_dac stim_short stim_bias
+GENERATED := stim_opamp stim_trim_dac stim_short stim_bias
 
-SCHEMATICS := $(LEAVES:%=xschem/%.sch)
+SCHEMATICS := $(GENERATED:%=xschem/%.sch)
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
 .PHONY: all netlists schematics check-schematics test unit-test channel-test channel signoff clean
@@ -19,21 +20,27 @@ netlists: $(NETLISTS)
 
 schematics: $(SCHEMATICS)
 
-# xschem/NAME.sch is generated from the hand-written device list and committed
-xschem/%.sch: cells/%.cir tools/cir2sch.py
+# stim_gm, stim_cmfb and stim_core are drawn in xschem and have no device list.
+# The other leaves are generated from their hand-written device list and committed.
+$(SCHEMATICS): xschem/%.sch: cells/%.cir tools/cir2sch.py
 	$(PYTHON) tools/cir2sch.py $< $@
 
-# xschem needs its own folder in HOME, and undo in memory when runs overlap
+# stim_core places the symbols of stim_gm and stim_cmfb
+build/xschem/stim_core.spice: xschem/stim_gm.sch xschem/stim_gm.sym xschem/stim_cmfb.sch xschem/stim_cmfb.sym
+
+# xschem needs its own folder in HOME, and undo in memory when runs overlap.
+# The project's symbols are found through xschem/ on the library path.
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem "$(HOME)/.xschem"
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
 	  -o build/xschem -N $*.spice $< >build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* (see build/xschem/$*.log)"; rm -f $@; exit 1; }
 
-# committed schematics must equal what the generator writes now
+# committed generated schematics must equal what the generator writes now
 check-schematics:
 	@mkdir -p build/check
-	@for cell in $(LEAVES); do \
+	@for cell in $(GENERATED); do \
 	  $(PYTHON) tools/cir2sch.py cells/$$cell.cir build/check/$$cell.sch || exit 1; \
 	  cmp -s build/check/$$cell.sch xschem/$$cell.sch || { echo "xschem/$$cell.sch is stale: run make schematics"; exit 1; }; \
 	done
