@@ -18,3 +18,47 @@ One note per design failure met while building the channel, with its cause and f
 - **Wake glitch read 1035 µA.** The measurement counted the opposite drive phase that the wake bench applies after its settling window. The glitch is now read only while SHORT is closed, which is when the electrode must carry nothing.
 - **res_high_po sized at 2 kΩ per square.** That is res_xhigh_po's value; res_high_po is about 330 Ω per square here. Every string was resized from simulation.
 - **Overload deck printed nothing.** Its second `op` started a new plot, so the first point's vector was gone and ngspice stopped on the expression. Each point now prints its own figure (vdd_ma, vss_ma) right after its `op`; at tt they are 3.65 mA and 3.06 mA (overload deck, schematic).
+
+## Drawn schematics
+
+stim_gm and stim_cmfb are drawn in xschem, and the schematic is the only source of each cell. Supplies run along the top and ground along the bottom of every group, and the signal flows from left to right: the attenuator strings driven by VP and VN, then the drive clamp beside the gates it holds, the mute switches, the two cascoded output stacks and OUTP and OUTN. The bias tree, the replica references and the two replica loops sit in a row above, and the power-down switches are grouped on the right. Connections inside a group are wires. Labels are used for the ports, the rails and the nets that run between groups (gates, bias lines, loop nodes). stim_core places the stim_gm and stim_cmfb symbols and is netlisted hierarchically into build/xschem/stim_core.spice. Its loop pins stay separate ports so that the loop benches can break each loop.
+
+Every resistor string is drawn as two vectored instances, the units above the tap and the units below it (RNPT[8:0] and RNPB[1:0] for the nMOS gate GNP). xschem expands them unit by unit, so the device names of the strings follow its expansion and differ from the old device list:
+
+| Old name | Drawn name |
+|---|---|
+| XRNPT1 … XRNPT9 (VN to GNP) | XRNPT[8] … XRNPT[0] |
+| XRNPB1, XRNPB2 (GNP to VBN) | XRNPB[1], XRNPB[0] |
+| XRSP1 … XRSP10, XRSN1 … XRSN10 | XRSP[9] … XRSP[0], XRSN[9] … XRSN[0] |
+| XRDG1 … XRDG20 (S1 to S2) | XRDG[19] … XRDG[0] |
+
+The other strings follow the same pattern. The internal string nodes are now RNP[7:0] above the tap and RNP[8] below it, in place of RNP_1 … RNP_8 and RNP_b1. Every other device and net keeps its name, and the ports and their order are unchanged.
+
+### Comparison with the device lists
+
+Before the device lists were removed, each drawn netlist from `make all` was compared once with the netlist that the old flow wrote from cells/NAME.cir (kept as build/reference/NAME.spice):
+
+    netgen -batch lvs "build/xschem/stim_gm.spice stim_gm" "build/reference/stim_gm.spice stim_gm" \
+      $PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl build/lvs/stim_gm.out
+
+| Cell | Devices | Nets | After series and parallel merging | Result |
+|---|---|---|---|---|
+| stim_gm | 168 and 168 | 121 and 121 | 93 devices, 49 nets | Circuits match uniquely |
+| stim_cmfb | 59 and 59 | 54 and 54 | 22 devices, 17 nets | Circuits match uniquely |
+
+No property errors were reported, so W, L and nf agree on every device. Because the kit's setup merges series resistors, the comparison was repeated with series and parallel merging disabled for every device class, and both cells again matched uniquely with all 168 and 59 devices compared one to one. Every MOS and capacitor line of the drawn netlists is also identical to the old one, junction-area expressions included.
+
+### Figures
+
+| Run | Before (device lists) | After (drawn) |
+|---|---|---|
+| quiescent bench, tt, schematic | 3.687 mA | 3.687 mA |
+| linearity bench, tt, schematic: nonlinearity | 0.4458 % | 0.4458 % |
+| linearity bench, tt, schematic: current at ±1 V | 2.454 mA | 2.454 mA |
+
+With tests/cases/fault_quiescent_reference.patch applied in a scratch copy (XMRN at W = 3.5), `make netlists` gives XMRN W=3.5 in build/xschem/stim_gm.spice and the quiescent bench at tt reads 6.15 mA, so quiescent_current catches the fault. Only tt was run for these figures.
+
+### Failures met
+
+- **CMFB mirror nodes split in the first drawing.** The power-down switches reached DN, DN1 and DP through labels, but the wired mirror nodes carried no label, so xschem named them net1 to net3 and the switches hung on separate nets. The mirror nodes now carry their labels, and the drawn netlist matches.
+- **xschem exited with status 10 on stim_gm once its symbol existed.** The symbol's pins were marked in and out, while the schematic's ports are iopins. All symbol pins are now inout.
