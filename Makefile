@@ -9,12 +9,13 @@ GENERATED := stim_opamp stim_trim_dac stim_short stim_bias
 SCHEMATICS := $(GENERATED:%=xschem/%.sch)
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists schematics check-schematics test unit-test channel-test channel signoff clean
+.PHONY: all netlists schematics check-schematics test unit-test channel-test channel plot-tools crossings signoff clean
 .DELETE_ON_ERROR:
 
 all: netlists seq-image
 
 include mk/seq.mk
+include mk/layout.mk
 
 netlists: $(NETLISTS)
 
@@ -52,8 +53,12 @@ unit-test:
 channel-test: all
 	$(PYTHON) -m unittest tests.test_channel -v
 
+# matplotlib is only needed for the plots, so it is installed on first use
+plot-tools:
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
+
 # main job: the channel bench at tt, with a plot of the electrode current
-channel: all
+channel: all plot-tools
 	signoff sim signoff/stim.toml channel --corner tt
 	$(PYTHON) tools/plot_channel.py build/signoff/stim.sim.channel/spec/channel/tt/channel.txt doc/channel_tt.png
 
@@ -62,6 +67,21 @@ signoff: all
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || exit 1; \
+	done
+
+# each block's shortest bench once at the crossings of the ranges, outside CI;
+# the figures go to build/crossings/ and doc/crossings.md records them
+CROSSINGS := ss,ff_low,ss_rlow,ff_rhigh
+CROSSING_BENCHES := drive_error drive_loop linearity headroom overload cmfb_loop quiescent powerdown trim wake
+
+crossings: all
+	@mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do \
+	  case $$bench in trim|wake) samples=2;; *) samples=0;; esac; \
+	  signoff sim signoff/crossings/stim.toml $$bench --corner $(CROSSINGS) --samples $$samples \
+	    >build/crossings/$$bench.log 2>&1; \
+	  grep -E "^(row|$$bench) " build/crossings/$$bench.log \
+	    || { echo "crossings: $$bench gave no figures (build/crossings/$$bench.log)"; exit 1; }; \
 	done
 
 test: unit-test check-schematics seq-test channel-test signoff
