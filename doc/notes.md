@@ -58,6 +58,8 @@ Before the device lists were removed, each drawn netlist from `make all` was com
 
 No property errors were reported, so W, L and nf agree on every device. Because the kit's setup merges series resistors, the comparison was repeated with series and parallel merging disabled for every device class, and both cells again matched uniquely with all 168 and 59 devices compared one to one. Every MOS and capacitor line of the drawn netlists is also identical to the old one, junction-area expressions included.
 
+The comparison was repeated after XCCP, the capacitor of the pMOS replica loop, grew to 42 × 42 µm (3.5 pF). The drawn change was compared with the netlist written from the updated device list, with the same counts and the same result, again with and without merging.
+
 ### Figures
 
 | Run | Before (device lists) | After (drawn) |
@@ -66,7 +68,17 @@ No property errors were reported, so W, L and nf agree on every device. Because 
 | linearity bench, tt, schematic: nonlinearity | 0.4458 % | 0.4458 % |
 | linearity bench, tt, schematic: current at ±1 V | 2.454 mA | 2.454 mA |
 
-With tests/cases/fault_quiescent_reference.patch applied in a scratch copy (XMRN at W = 3.5), `make netlists` gives XMRN W=3.5 in build/xschem/stim_gm.spice and the quiescent bench at tt reads 6.15 mA, so quiescent_current catches the fault. Only tt was run for these figures.
+With tests/cases/fault_quiescent_reference.patch applied in a scratch copy (XMRN at W = 3.5), `make netlists` gives XMRN W=3.5 in build/xschem/stim_gm.spice and the quiescent bench at tt reads 6.15 mA, so quiescent_current catches the fault. Only tt was run for these figures, all with stim_gm and stim_cmfb simulated from their schematics.
+
+stim_core is now simulated from its extracted layout, and the drawn stim_core netlist is what the layout is matched against. `signoff extract signoff/stim.toml stim_core` reports "Circuits match uniquely" (134 devices on each side after merging). With the extracted core the figures at tt are:
+
+| Run | Figure |
+|---|---|
+| quiescent bench, tt, extracted core | 3.691 mA |
+| linearity bench, tt, extracted core: nonlinearity | 0.4450 % |
+| linearity bench, tt, extracted core: current at ±1 V | 2.456 mA |
+
+Note that the quiescent fault patch changes only the schematic. On the extracted core the quiescent figure stays at 3.69 mA with the patch applied (quiescent bench, tt), so the fault is caught by quiescent_current only if the same change is made in the layout.
 
 ### Failures met
 
