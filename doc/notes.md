@@ -28,3 +28,59 @@ One note per design failure met while building the channel, with its cause and f
 - **Wake glitch of 25.9 µA in one mismatch sample.** The trim search and the transient were different decks, with the channel at a different place in each. ngspice draws mismatch in instance order, so the code found was for another chip. The channel is now the first instance of every trimmed deck: 0.66 to 3.49 µA over ten samples at tt (wake, schematic).
 - **pMOS replica loop at 43.5° at fs with the drawn core.** The interleaved replica strings carry more wire capacitance than the schematic guessed. XCCP went from 1.8 to 3.5 pF: 59.6° at fs (cmfb_loop, extracted).
 - **Headroom could not be read from the extracted core.** Its devices are one per finger under names of their own. The headroom deck copies each device's terminal voltages onto a probe finger outside the channel and reads the probe's Vdsat.
+
+## Drawn schematics
+
+stim_gm and stim_cmfb are drawn in xschem, and the schematic is the only source of each cell. Supplies run along the top and ground along the bottom of every group, and the signal flows from left to right: the attenuator strings driven by VP and VN, then the drive clamp beside the gates it holds, the mute switches, the two cascoded output stacks and OUTP and OUTN. The bias tree, the replica references and the two replica loops sit in a row above, and the power-down switches are grouped on the right. Connections inside a group are wires. Labels are used for the ports, the rails and the nets that run between groups (gates, bias lines, loop nodes). stim_core places the stim_gm and stim_cmfb symbols and is netlisted hierarchically into build/xschem/stim_core.spice. Its loop pins stay separate ports so that the loop benches can break each loop.
+
+Every resistor string is drawn as two vectored instances, the units above the tap and the units below it (RNPT[8:0] and RNPB[1:0] for the nMOS gate GNP). xschem expands them unit by unit, so the device names of the strings follow its expansion and differ from the old device list:
+
+| Old name | Drawn name |
+|---|---|
+| XRNPT1 … XRNPT9 (VN to GNP) | XRNPT[8] … XRNPT[0] |
+| XRNPB1, XRNPB2 (GNP to VBN) | XRNPB[1], XRNPB[0] |
+| XRSP1 … XRSP10, XRSN1 … XRSN10 | XRSP[9] … XRSP[0], XRSN[9] … XRSN[0] |
+| XRDG1 … XRDG20 (S1 to S2) | XRDG[19] … XRDG[0] |
+
+The other strings follow the same pattern. The internal string nodes are now RNP[7:0] above the tap and RNP[8] below it, in place of RNP_1 … RNP_8 and RNP_b1. Every other device and net keeps its name, and the ports and their order are unchanged.
+
+### Comparison with the device lists
+
+Before the device lists were removed, each drawn netlist from `make all` was compared once with the netlist that the old flow wrote from cells/NAME.cir (kept as build/reference/NAME.spice):
+
+    netgen -batch lvs "build/xschem/stim_gm.spice stim_gm" "build/reference/stim_gm.spice stim_gm" \
+      $PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl build/lvs/stim_gm.out
+
+| Cell | Devices | Nets | After series and parallel merging | Result |
+|---|---|---|---|---|
+| stim_gm | 168 and 168 | 121 and 121 | 93 devices, 49 nets | Circuits match uniquely |
+| stim_cmfb | 59 and 59 | 54 and 54 | 22 devices, 17 nets | Circuits match uniquely |
+
+No property errors were reported, so W, L and nf agree on every device. Because the kit's setup merges series resistors, the comparison was repeated with series and parallel merging disabled for every device class, and both cells again matched uniquely with all 168 and 59 devices compared one to one. Every MOS and capacitor line of the drawn netlists is also identical to the old one, junction-area expressions included.
+
+The comparison was repeated after XCCP, the capacitor of the pMOS replica loop, grew to 42 × 42 µm (3.5 pF). The drawn change was compared with the netlist written from the updated device list, with the same counts and the same result, again with and without merging.
+
+### Figures
+
+| Run | Before (device lists) | After (drawn) |
+|---|---|---|
+| quiescent bench, tt, schematic | 3.687 mA | 3.687 mA |
+| linearity bench, tt, schematic: nonlinearity | 0.4458 % | 0.4458 % |
+| linearity bench, tt, schematic: current at ±1 V | 2.454 mA | 2.454 mA |
+
+With tests/cases/fault_quiescent_reference.patch applied in a scratch copy (XMRN at W = 3.5), `make netlists` gives XMRN W=3.5 in build/xschem/stim_gm.spice and the quiescent bench at tt reads 6.15 mA, so quiescent_current catches the fault. Only tt was run for these figures, all with stim_gm and stim_cmfb simulated from their schematics.
+
+stim_core is now simulated from its extracted layout, and the drawn stim_core netlist is what the layout is matched against. `signoff extract signoff/stim.toml stim_core` reports "Circuits match uniquely" (134 devices on each side after merging). With the extracted core the figures at tt are:
+
+| Run | Figure |
+|---|---|
+| quiescent bench, tt, extracted core | 3.691 mA |
+| linearity bench, tt, extracted core: nonlinearity | 0.4450 % |
+| linearity bench, tt, extracted core: current at ±1 V | 2.456 mA |
+
+Note that the quiescent fault patch changes only the schematic. On the extracted core the quiescent figure stays at 3.69 mA with the patch applied (quiescent bench, tt), so the fault is caught by quiescent_current only if the same change is made in the layout.
+
+### Failures met
+
+- **CMFB mirror nodes split in the first drawing.** The power-down switches reached DN, DN1 and DP through labels, but the wired mirror nodes carried no label, so xschem named them net1 to net3 and the switches hung on separate nets. The mirror nodes now carry their labels, and the drawn netlist matches.
+- **xschem exited with status 10 on stim_gm once its symbol existed.** The symbol's pins were marked in and out, while the schematic's ports are iopins. All symbol pins are now inout.
