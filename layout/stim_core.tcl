@@ -613,7 +613,7 @@ set strings60 [list \
 ]
 lappend rows [list \
     [list [make_res R10 10 48] wire_res $strings10 {0 1 46 47} VSS] \
-    [list [make_res R60 60 24] wire_res $strings60 {0 1 22 23} VSS] \
+    [list [make_res R30 30 24] wire_res $strings60 {0 1 22 23} VSS] \
 ]
 
 # ROW 6: PMOS CASCODES, IN LINE BELOW THE PAIR

@@ -9,8 +9,8 @@ T {CMS and CMI are one net in stim_channel. The cmfb_loop bench breaks the loop 
 T {common-mode sense} -1300 -420 0 0 0.4 0.4 {}
 T {bias} -680 -420 0 0 0.4 0.4 {}
 T {degenerated pair} -60 -420 0 0 0.4 0.4 {}
-T {RDG sets the pair's gm near 3 uS, so the loop
-crosses near 0.5 MHz against the 100 pF leads.
+T {RDG (300 k) sets the pair's gm near 6 uS for DC loop gain;
+the zero of XCZ keeps the margin against the 100 pF leads.
 A pMOS pair still turns the correction fully on
 when the output common mode sits near VDD.} -60 -520 0 0 0.2 0.2 {}
 T {folded output into CMC} 0 420 0 0 0.4 0.4 {}
@@ -159,11 +159,11 @@ C {lab_pin.sym} 140 -190 0 0 {name=l9 lab=S1}
 C {lab_pin.sym} 200 -190 0 1 {name=l10 lab=S2}
 T {0.3 pF across RDG, a zero
 near 1 MHz for phase lead} 110 -170 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 170 -30 1 0 {name=RDG[19:0] W=0.69 L=60 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 170 -30 1 0 {name=RDG[19:0] W=0.69 L=30 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 140 -30 0 0 {name=l11 lab=S1,RDG[18:0]}
 C {lab_pin.sym} 200 -30 0 1 {name=l12 lab=RDG[18:0],S2}
 C {lab_pin.sym} 170 -50 0 1 {name=l13 lab=VSS}
-T {600 k degeneration} 110 0 0 0 0.2 0.2 {}
+T {300 k degeneration} 110 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 40 250 0 1 {name=MN1 W=2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 T {mirror diode} -40 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 140 250 0 0 {name=MN2 W=2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
