@@ -50,7 +50,7 @@ check-schematics:
 unit-test:
 	$(PYTHON) -m unittest tests.test_measure -v
 
-channel-test: all
+channel-test: all layout
 	$(PYTHON) -m unittest tests.test_channel -v
 
 # matplotlib is only needed for the plots, so it is installed on first use
@@ -58,7 +58,7 @@ plot-tools:
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
 
 # main job: the channel bench at tt, with a plot of the electrode current
-channel: all plot-tools
+channel: all layout plot-tools
 	signoff sim signoff/stim.toml channel --corner tt
 	$(PYTHON) tools/plot_channel.py build/signoff/stim.sim.channel/spec/channel/tt/channel.txt doc/channel_tt.png
 
