@@ -68,7 +68,7 @@ The comparison was repeated after XCCP, the capacitor of the pMOS replica loop, 
 | linearity bench, tt, schematic: nonlinearity | 0.4458 % | 0.4458 % |
 | linearity bench, tt, schematic: current at ±1 V | 2.454 mA | 2.454 mA |
 
-With tests/cases/fault_quiescent_reference.patch applied in a scratch copy (XMRN at W = 3.5), `make netlists` gives XMRN W=3.5 in build/xschem/stim_gm.spice and the quiescent bench at tt reads 6.15 mA, so quiescent_current catches the fault. Only tt was run for these figures, all with stim_gm and stim_cmfb simulated from their schematics.
+With the first fault patch applied in a scratch copy (XMRN drawn at W = 3.5), `make netlists` gave XMRN W=3.5 in build/xschem/stim_gm.spice and the quiescent bench at tt read 6.15 mA with the core simulated from its schematic. Once the channel simulated the core from its layout, a schematic-only slip in stim_core no longer reached the quiescent row (LVS catches it instead), so the quiescent fault moved to stim_bias: tests/cases/fault_quiescent_bias_mirror.patch types A1's bias mirror as W=400 in place of 40, and the quiescent bench at tt reads 5.64 mA with it (extracted core). Only tt was run for these figures.
 
 stim_core is now simulated from its extracted layout, and the drawn stim_core netlist is what the layout is matched against. `signoff extract signoff/stim.toml stim_core` reports "Circuits match uniquely" (134 devices on each side after merging). With the extracted core the figures at tt are:
 

@@ -15,7 +15,7 @@ The rows, from the bottom:
 | 2 | nMOS cascodes XMNCP and XMNCN, in line above the pair | stripes metal4 down, gates metal2 up |
 | 3 | 20 µm res_high_po array: nMOS attenuators, their replica strings, CM sense strings | metal4 from each end |
 | 4 | pMOS bias, loops, clamp mirrors, CMFB amplifier and the pMOS-side MIM capacitors | metal2 down |
-| 5 | 10 µm array (pMOS attenuators and their replica) and 60 µm array (CMFB degeneration) | metal4 from each end |
+| 5 | 10 µm array (pMOS attenuators and their replica) and 30 µm array (CMFB degeneration, 60 µm before its resistance was halved) | metal4 from each end |
 | 6 | pMOS cascodes XMPCP and XMPCN, in line below the pair | stripes metal4 up, gates metal2 down |
 | 7 | pMOS output pair XMPP/XMPN, with its sense devices and cascoded replica | metal2 down |
 
@@ -31,7 +31,7 @@ The kit allows 2.8 mA/µm on metal1 and metal2 and 6.8 mA/µm on metal3 and meta
 
 ## Results
 
-DRC, LVS, extraction and the fault come from `signoff run signoff/stim_core.toml` after merging main (transconductor with 1.2 mA pairs, clamp and cascoded replicas). The area is 240,350 µm².
+DRC, LVS, extraction and the fault come from `signoff run signoff/stim_core.toml` after merging main (transconductor with 1.2 mA pairs, clamp and cascoded replicas), before the CMFB degeneration was halved. The area is 240,350 µm². The figures of the CI run are in the README.
 
 Nonlinearity of the core alone (core bench, ±2 mA sweep scaled with temperature, best-fit line, limit 1.5 %):
 
