@@ -12,29 +12,38 @@ alder-stim is one charge-balanced biphasic current channel for an implantable ne
 
 ## Results
 
-Schematic figures (xschem netlists with junction areas, estimated wire loads in the SPICE levels) from one `signoff run signoff/stim.toml` on this commit's design, worst over the five corners (tt, ss, ff, sf, fs) and, for trim, ten mismatch samples per corner. Nothing is drawn yet, so no figure comes from an extracted layout.
+Figures from the CI run of .ci/run on a clean clone of this design (`signoff run` on signoff/stim.toml and signoff/stim_core.toml), worst over the five corners (tt, ss, ff, sf, fs) and, for trim and the mismatch glitch row, ten samples per corner. stim_core (the transconductor and CMFB) is simulated from the netlist extracted from its layout in every row; stim_opamp, stim_bias, stim_short and stim_trim_dac are schematics with estimated wire loads.
 
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| Nonlinearity, ±2 mA sweep | ≤ 1.5 % | 1.30 % | ff |
-| Nonlinearity, stretch | ≤ 0.75 % | 1.30 % (missed) | ff |
-| Offset after trim | ≤ 5 µA | 1.34 µA | ff, sample 3 |
-| Offset before trim (spread) | reported | 22.9 µA largest | |
-| Net charge of a trimmed 2 mA, 100 µs pair | ≤ 1 % | 0.136 % | sf |
-| Wake-up to 1 % of final current | ≤ 20 µs | 15.6 µs | ss |
-| Glitch during wake and sleep | ≤ 20 µA | 1.54 µA | ff |
-| Power-down current | ≤ 2 µA | 0.037 µA | ff |
-| Quiescent current | ≤ 4 mA | 2.63 mA | tt |
-| CMFB phase margin at ss | ≥ 50° | 57.2° | ss |
-| Channel amplitude error at tt | ≤ 5 % | 1.40 % | tt |
-| Channel amplitude error | ≤ 15 % | 7.37 % | ff |
-| Op-amp loop phase margin | ≥ 45° | 45.5° | ff |
+| Row | Limit | Worst | Where | Netlist of the core |
+|---|---|---|---|---|
+| Nonlinearity, ±2 mA sweep | ≤ 1.5 % | 0.64 % | ff | extracted |
+| Nonlinearity, stretch | ≤ 0.75 % | 0.64 % | ff | extracted |
+| Core alone, nonlinearity (stim_core configuration) | ≤ 1.5 % | 0.66 % | ff | extracted |
+| Offset after trim | ≤ 5 µA | 1.34 µA | fs, sample 2 | extracted |
+| Net charge of a trimmed 2 mA, 100 µs pair | ≤ 1 % | 0.123 % | sf | extracted |
+| Wake-up to 1 % of final current | ≤ 20 µs | 15.7 µs | ss | extracted |
+| Glitch during wake, sleep and a zero-drive release | ≤ 20 µA | 3.69 µA | fs | extracted |
+| Glitch over mismatch (own row) | ≤ 20 µA | 13.5 µA in 47 of 50 runs; 3 runs stop in ngspice (open) | fs, sample 2 | extracted |
+| Power-down current | ≤ 2 µA | 0.038 µA | ff | extracted |
+| Quiescent current | ≤ 4 mA | 3.69 mA | tt | extracted |
+| CMFB phase margin at ss | ≥ 50° | 69.3° | ss | extracted |
+| CM and replica loops, every corner | ≥ 45° | 58.5° | ff | extracted |
+| Op-amp loops | ≥ 45° | 77.2° | ff | extracted |
+| Channel amplitude error at tt | ≤ 5 % | 0.28 % | tt | extracted |
+| Channel amplitude error | ≤ 15 % | 6.98 % | ff | extracted |
+| Current at ±1 V (own row) | ≥ 2 mA | 2.16 mA | sf | extracted |
+| Least Vds − Vdsat at ±2 mA (own row) | ≥ 0.1 V | 0.16 V | sf | extracted |
+| VIN at a rail (own row) | ≤ 3 mA | 2.90 mA | fs | extracted |
+| Output common mode at zero drive (own row) | ≤ 20 mV | 14.3 mV | sf | extracted |
+| Op-amp error over ±1 V (own row) | ≤ 2 mV | 0.80 mV | ff | extracted |
 
-The model and the sequencer's sign-off rows are not built yet and stand in signoff/pending.
+The untrimmed offset spreads from 0.05 to 26.7 µA over the same 50 samples. stim_core is clean in DRC, matches in LVS and has an area of 221,660 µm². The crossings of the ranges are in doc/crossings.md. The model and the sequencer's sign-off rows are not built yet and stand in signoff/pending, with the two open cases above.
 
-The nominal transfer is 2.5 mA/V at 27 C and falls with temperature as the output pair's mobility does, so the input for 2 mA is 0.80 V × (T / 300 K)^0.9, at most 0.94 V at 85 C. SHORT_REQ must fall at least 5 µs before the first edge of a pulse (3 clock cycles of synchroniser and register plus 2 µs of release).
+The nominal transfer is 2.5 mA/V at 27 C and falls with temperature as the output pair's mobility does, so the input for 2 mA is 0.80 V × (T / 300 K)^0.9, at most 0.94 V at 85 C. With ±1 V in, the electrode carries 2.16 mA at sf and 2.58 mA at fs. SHORT_REQ must fall at least 5 µs before the first edge of a pulse (3 clock cycles of synchroniser and register plus 2 µs of release).
 
 ![electrode current, channel bench at tt](doc/channel_tt.png)
+
+![stim_core layout](doc/stim_core_layout.png)
 
 ## Commands
 
@@ -42,24 +51,31 @@ The main job, the channel bench at tt (wake, a ±2 mA pair, sleep under stim_seq
 
     make channel
 
-The tests (measurement tests, schematic freshness, the sequencer's Icarus test, the channel tests at tt, then `signoff run` whole on each configuration in signoff/):
+It installs matplotlib on first use. The tests (measurement tests, freshness of the generated schematics, the sequencer's Icarus test, the channel test at tt, then `signoff run` whole on each configuration in signoff/):
 
     make test
 
+The layout of stim_core (written to build/layout/) and its picture, and the crossings of the ranges (outside CI, recorded in doc/crossings.md):
+
+    make layout
+    make layout-plot
+    make crossings
+
 ## Tools
 
-The project needs `signoff`, the sign-off command of this machine, with ngspice 45 (XSPICE d_cosim), xschem, Icarus Verilog 13, Python 3 with NumPy (matplotlib for the plot) and the sky130A PDK under $PDK_ROOT. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that what failed is on signoff/pending.
+The project needs `signoff`, the sign-off command of this machine, with ngspice 45 (XSPICE d_cosim), xschem, Magic, Netgen, KLayout's Python module (for the layout picture), Icarus Verilog 13, Python 3 with NumPy (matplotlib for the plots) and the sky130A PDK under $PDK_ROOT. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that what failed is on signoff/pending.
 
 ## Layout of the repository
 
 | Folder | Content |
 |---|---|
-| cells/ | Leaf cells as hand-written device lists, one subcircuit each, with a sizing reason per device |
-| xschem/ | The leaf schematics, generated from cells/ by tools/cir2sch.py and netlisted by the Makefile |
+| xschem/ | Leaf schematics. stim_gm, stim_cmfb and stim_core are drawn; stim_opamp, stim_bias, stim_short and stim_trim_dac are still written from cells/ by tools/cir2sch.py. The Makefile netlists all of them. |
+| cells/ | Hand-written device lists of the four leaves not drawn yet, one subcircuit each, with a sizing reason per device |
+| layout/ | stim_core.tcl, the Magic script that places and wires the drawn core |
 | spice/ | stim_drive, stim_channel and the sequencer's co-simulation harness |
 | rtl/ | stim_seq.sv |
-| benches/ | ngspice decks and the trim and biphasic command benches |
+| benches/ | ngspice decks and the trim, biphasic and wake command benches |
 | tools/ | Schematic generator, bench measurements, plot |
 | tests/ | Own tests, known misses, planted fault patches |
-| signoff/ | Configuration, locked limits, pending list |
-| doc/ | Design review, design notes |
+| signoff/ | Configurations, locked limits, pending list, the crossings configuration |
+| doc/ | Design review, design notes, crossings, the stretch attempts |
