@@ -32,6 +32,16 @@ Figures from one `make crossings` run on the schematic of this design (drive cla
 | wake | wake_time | ≤ 20 µs | 15.7 µs | ss |
 | wake | wake_glitch_mismatch | ≤ 20 µA | 3.38 µA | ff_low, sample 1 |
 
-Every block keeps working at every crossing. One own row is missed: the output common mode at zero drive sits 30 mV from VMID at ss_rlow and 41 mV at ff_rhigh, against 20 mV (5.6 mV at ff_low, 12 mV at ss). At the five sign-off corners it stays within 12 mV. The error follows the passives against the devices, not the CMFB's transconductance alone, so a larger loop gain would only halve it. The case stays open in signoff/pending.
+Every block keeps working at every crossing. One own row was missed in this run: the output common mode at zero drive sat 30 mV from VMID at ss_rlow and 41 mV at ff_rhigh, against 20 mV (5.6 mV at ff_low, 12 mV at ss).
+
+We halved the CMFB degeneration (600 kΩ to 300 kΩ), which doubles the CM loop's gain at DC while its zero keeps the margin (69.3° at ss in the CI run). The linearity bench was then run again at the three added corners with the drawn core extracted (`signoff sim signoff/crossings/stim.toml linearity --corner ss_rlow,ff_rhigh,ff_low --samples 0`):
+
+| Corner | cm_error | Nonlinearity | Current at ±1 V |
+|---|---|---|---|
+| ss_rlow | 12.1 mV | 0.44 % | 2.28 mA |
+| ff_rhigh | 14.8 mV | 0.64 % | 2.27 mA |
+| ff_low | 10.4 mV | 0.73 % | 2.19 mA |
+
+The row now holds at every crossing. The other benches were not run again at the crossings after the degeneration change and the drawing of the core.
 
 The quiescent current at the typical corner is judged there only, but 3.81 mA at ff_rhigh shows how little of the 4 mA is left at fast devices on the high supply.
