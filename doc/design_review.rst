@@ -120,7 +120,7 @@ The plan was reviewed against the requirements before design work, and a second 
      - The output common mode sat 61 to 84 mV under VMID at zero drive.
      - Minor
      - The cause was a 3.5 % difference between the nMOS and pMOS replica references that followed VDD. The nMOS reference is cascoded and sized against it, and the replicas are cascoded like the outputs.
-     - Own row cm_error (20 mV) in linearity. Still missed at two crossings (see Crossings).
+     - Own row cm_error (20 mV) in linearity, and the crossings. The CMFB degeneration was halved after the crossings first missed it.
    * - R20
      - The op-amp loop margin was 45.5° at ff.
      - Minor

@@ -37,7 +37,7 @@ Figures from the CI run of .ci/run on a clean clone of this design (`signoff run
 | Output common mode at zero drive (own row) | ≤ 20 mV | 14.3 mV | sf | extracted |
 | Op-amp error over ±1 V (own row) | ≤ 2 mV | 0.80 mV | ff | extracted |
 
-The untrimmed offset spreads from 0.05 to 26.7 µA over the same 50 samples. stim_core is clean in DRC, matches in LVS and has an area of 221,660 µm². The crossings of the ranges are in doc/crossings.md. The model and the sequencer's sign-off rows are not built yet and stand in signoff/pending, with the two open cases above.
+The untrimmed offset spreads from 0.05 to 26.7 µA over the same 50 samples. stim_core is clean in DRC, matches in LVS and has an area of 221,660 µm². The crossings of the ranges are in doc/crossings.md. The model and the sequencer's sign-off rows are not built yet and stand in signoff/pending, with the open case of the mismatch glitch row above.
 
 The nominal transfer is 2.5 mA/V at 27 C and falls with temperature as the output pair's mobility does, so the input for 2 mA is 0.80 V × (T / 300 K)^0.9, at most 0.94 V at 85 C. With ±1 V in, the electrode carries 2.16 mA at sf and 2.58 mA at fs. SHORT_REQ must fall at least 5 µs before the first edge of a pulse (3 clock cycles of synchroniser and register plus 2 µs of release).
 
