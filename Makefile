@@ -74,7 +74,7 @@ signoff: all
 CROSSINGS := ss,ff_low,ss_rlow,ff_rhigh
 CROSSING_BENCHES := drive_error drive_loop linearity headroom overload cmfb_loop quiescent powerdown trim wake
 
-crossings: all
+crossings: all layout
 	@mkdir -p build/crossings
 	@for bench in $(CROSSING_BENCHES); do \
 	  case $$bench in trim|wake) samples=2;; *) samples=0;; esac; \
