@@ -42,7 +42,7 @@ def pair(env, code, sign):
     lines = ["biphasic: trimmed 2 mA pair under stim_seq", trim.includes(env), trim.DUT, f".include {harness(env)}",
              "Xsupplies vdd dvdd vsup supplies", "Xbias vsup ibias ibias_source",
              f"Vclk clk_src 0 PULSE(0 {dvdd} 0.5u 5n 5n 495n 1u)", "Rclk clk_src clk 100",
-             f"Vrst rst_src 0 PWL(0 0 0.2u 0 0.205u {dvdd})", "Rrst rst_src rst_n 100",
+             f"Vrst rst_src 0 PWL(0 {dvdd} 50n {dvdd} 55n 0 0.2u 0 0.205u {dvdd})", "Rrst rst_src rst_n 100",
              f"Vwake wake_src 0 PWL(0 0 2.2u 0 2.205u {dvdd})", "Rwake wake_src wake 100",
              f"Vreq req_src 0 PWL(0 {dvdd} {request:.9g} {dvdd} {request + 5e-9:.9g} 0"
              f" {end_second + 5e-6:.9g} 0 {end_second + 5.005e-6:.9g} {dvdd})", "Rreq req_src short_req 100",

@@ -11,7 +11,7 @@ Xbias vsup ibias ibias_source
 * 1 MHz with 5 ns edges; rising edges at 0.5 us + k us.
 Vclk clk_src 0 PULSE(0 {dvdd} 0.5u 5n 5n 495n 1u)
 Rclk clk_src clk 100
-Vrst rst_src 0 PWL(0 0 0.2u 0 0.205u {dvdd})
+Vrst rst_src 0 PWL(0 {dvdd} 50n {dvdd} 55n 0 0.2u 0 0.205u {dvdd})
 Rrst rst_src rst_n 100
 Vwake wake_src 0 PWL(0 0 2.2u 0 2.205u {dvdd} 250u {dvdd} 250.005u 0)
 Rwake wake_src wake 100

@@ -36,7 +36,7 @@ def transient(env, code, sign):
              f".include {biphasic.harness(env)}",
              "Xsupplies vdd dvdd vsup supplies", "Xbias vsup ibias ibias_source",
              f"Vclk clk_src 0 PULSE(0 {dvdd} 0.5u 5n 5n 495n 1u)", "Rclk clk_src clk 100",
-             f"Vrst rst_src 0 PWL(0 0 0.2u 0 0.205u {dvdd})", "Rrst rst_src rst_n 100",
+             f"Vrst rst_src 0 PWL(0 {dvdd} 50n {dvdd} 55n 0 0.2u 0 0.205u {dvdd})", "Rrst rst_src rst_n 100",
              f"Vwake wake_src 0 {edges([5.2e-6, 45e-6, 55.2e-6], dvdd)}", "Rwake wake_src wake 100",
              # SHORT_REQ is high from the start; it falls just after each READY
              f"Vreq req_src 0 {edges([0.1e-6, 17.6e-6, 41e-6, 67.6e-6], dvdd)}", "Rreq req_src short_req 100",

@@ -180,6 +180,14 @@ class Wake(unittest.TestCase):
         with self.assertRaises(measure.MeasureError):
             self.measure(*self.record(), release=20e-6)
 
+    def test_switch_open_before_wake_fails(self):
+        # the sequencer's outputs were unknown until a clocked state set them
+        t, i, wake, gate = self.record()
+        with self.assertRaises(measure.MeasureError):
+            self.measure(t, i, wake, np.where((t > 0.5e-6) & (t < 1.5e-6), 0.0, gate))
+        with self.assertRaises(measure.MeasureError):
+            self.measure(t, i, wake, np.where(t < 1.5e-6, 0.0, gate))
+
     def test_wake_edge_direction(self):
         # a WAKE that only falls must not be taken as the wake edge
         t, i, wake, gate = self.record()

@@ -160,13 +160,16 @@ def wake(t, i, wake, gate, threshold, gate_threshold, stop, release):
 
     The glitch is the largest |i| while the shorting switch's gate holds it
     closed, and for `release` seconds after its last opening, which the bench
-    makes at zero drive. In both the electrode must carry nothing.
+    makes at zero drive. In both the electrode must carry nothing. The switch
+    must be closed from the start of the record until WAKE.
     """
     t, i, gate = np.asarray(t, float), np.asarray(i, float), np.asarray(gate, float)
     increasing(t, "transient")
     rise = edges(t, wake, threshold, True)
     if not rise:
         raise MeasureError("WAKE never rises")
+    if gate[0] <= gate_threshold or any(x < rise[0] for x in edges(t, gate, gate_threshold, False)):
+        raise MeasureError("the switch is open before WAKE, so the channel does not start asleep")
     opened = [x for x in edges(t, gate, gate_threshold, False) if x > rise[0]]
     if len(opened) < 2:
         raise MeasureError("the switch opens fewer than twice after WAKE, so the zero-drive release is missing")
