@@ -95,16 +95,26 @@ def choose(untrimmed, plus, minus):
     raise BenchError("neither trim sign moves the offset towards zero")
 
 
-def search(env):
-    """Untrimmed offset, best code and sign, and the offset left at that code (A)."""
-    untrimmed, plus, minus = offsets(env, "trim_range", [(0, 0), (CODE_MAX, 1), (CODE_MAX, 0)])
+def trim_range(env):
+    """Offset at code 0 and at full code of each sign (A)."""
+    return offsets(env, "trim_range", [(0, 0), (CODE_MAX, 1), (CODE_MAX, 0)])
+
+
+def search_from(env, untrimmed, plus, minus):
+    """Best code and sign near the first guess, and the offset left at that code (A)."""
     if untrimmed == 0:
-        return 0.0, 0, 0, 0.0
+        return 0, 0, 0.0
     sign, code = choose(untrimmed, plus, minus)
     candidates = sorted({max(0, min(CODE_MAX, code + k)) for k in (-1, 0, 1)})
     left = offsets(env, "trim_search", [(c, sign) for c in candidates])
     best = min(range(len(candidates)), key=lambda k: abs(left[k]))
-    return untrimmed, candidates[best], sign, left[best]
+    return candidates[best], sign, left[best]
+
+
+def search(env):
+    """Untrimmed offset, best code and sign, and the offset left at that code (A)."""
+    untrimmed, plus, minus = trim_range(env)
+    return (untrimmed,) + search_from(env, untrimmed, plus, minus)
 
 
 def main():
