@@ -15,6 +15,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 all: netlists seq-image
 
 include mk/seq.mk
+include mk/model.mk
 include mk/layout.mk
 
 netlists: $(NETLISTS)
@@ -48,7 +49,7 @@ check-schematics:
 
 # own tests of the measurements, the schematics, the sequencer and the channel
 unit-test:
-	$(PYTHON) -m unittest tests.test_measure -v
+	$(PYTHON) -m unittest tests.test_measure tests.test_model -v
 
 channel-test: all layout
 	$(PYTHON) -m unittest tests.test_channel -v
@@ -84,7 +85,7 @@ crossings: all layout
 	    || { echo "crossings: $$bench gave no figures (build/crossings/$$bench.log)"; exit 1; }; \
 	done
 
-test: unit-test check-schematics seq-test channel-test signoff
+test: unit-test check-schematics seq-test model-test channel-test signoff
 
 clean:
 	rm -rf build

@@ -96,14 +96,28 @@ def model(env, parameters, code, sign, half):
             break
     with open(os.path.join(folder, "model_tb.log"), "w") as handle:
         handle.write(output)
-    # iverilog reports a bad parameter override as an error and still exits 0
-    if result.returncode != 0 or re.search(r"error|fatal", output, re.I):
+    if result.returncode != 0:
         raise trim.BenchError("the model run failed; see model_tb.log")
-    found = dict(re.findall(r"^(plus|minus|asleep)_a = (\S+)$", output, re.M))
+    return currents(output)
+
+
+def currents(output):
+    """Currents printed by the model testbench, keyed plus, minus and asleep (A)."""
+    # iverilog reports a bad parameter override as an error and still exits 0
+    if re.search(r"error|fatal", output, re.I):
+        raise trim.BenchError("the model run reported an error; see model_tb.log")
+    found = {}
+    for name, value in re.findall(r"^(plus|minus|asleep)_a = (\S+)$", output, re.M):
+        if name in found:
+            raise trim.BenchError(f"the model run printed {name}_a twice")
+        found[name] = value
     try:
-        return {name: float(found[name]) for name in ("plus", "minus", "asleep")}
+        values = {name: float(found[name]) for name in ("plus", "minus", "asleep")}
     except (KeyError, ValueError):
-        raise trim.BenchError("the model run printed no current; see model_tb.log") from None
+        raise trim.BenchError("the model run printed no current or a garbled one; see model_tb.log") from None
+    if any(value != value for value in values.values()):
+        raise trim.BenchError("the model run printed nan")
+    return values
 
 
 def error_pct(model_a, transistor_a):
