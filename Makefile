@@ -16,6 +16,7 @@ all: netlists seq-image
 
 include mk/seq.mk
 include mk/layout.mk
+include mk/flow.mk
 
 netlists: $(NETLISTS)
 

@@ -51,7 +51,7 @@ The main job, the channel bench at tt (wake, a ±2 mA pair, sleep under stim_seq
 
     make channel
 
-It installs matplotlib on first use. The tests (measurement tests, freshness of the generated schematics, the sequencer's Icarus test, the channel test at tt, then `signoff run` whole on each configuration in signoff/):
+It installs matplotlib on first use. The tests (measurement and flow-report tests, freshness of the generated schematics, the sequencer's Icarus test, the channel test at tt, then `signoff run` whole on each configuration in signoff/, which also takes stim_seq through the OpenROAD flow):
 
     make test
 
@@ -61,9 +61,13 @@ The layout of stim_core (written to build/layout/) and its picture, and the cros
     make layout-plot
     make crossings
 
+stim_seq through the stock OpenROAD-flow-scripts flow on sky130hd (work under build/flow, about a minute), printing its worst setup and hold slack and the violations left after detailed routing:
+
+    make flow
+
 ## Tools
 
-The project needs `signoff`, the sign-off command of this machine, with ngspice 45 (XSPICE d_cosim), xschem, Magic, Netgen, KLayout's Python module (for the layout picture), Icarus Verilog 13, Python 3 with NumPy (matplotlib for the plots) and the sky130A PDK under $PDK_ROOT. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that what failed is on signoff/pending.
+The project needs `signoff`, the sign-off command of this machine, with ngspice 45 (XSPICE d_cosim), xschem, Magic, Netgen, KLayout's Python module (for the layout picture), Icarus Verilog 13, OpenROAD-flow-scripts under $FLOW_HOME (default /opt/orfs/flow) with OpenROAD, Yosys and KLayout, Python 3 with NumPy (matplotlib for the plots) and the sky130A PDK under $PDK_ROOT. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that what failed is on signoff/pending.
 
 ## Layout of the repository
 
@@ -74,8 +78,9 @@ The project needs `signoff`, the sign-off command of this machine, with ngspice 
 | layout/ | stim_core.tcl, the Magic script that places and wires the drawn core |
 | spice/ | stim_drive, stim_channel and the sequencer's co-simulation harness |
 | rtl/ | stim_seq.sv |
+| flow/ | The sequencer's flow configuration and SDC for sky130hd |
 | benches/ | ngspice decks and the trim, biphasic and wake command benches |
-| tools/ | Schematic generator, bench measurements, plot |
+| tools/ | Schematic generator, bench measurements, plot, the sequencer's flow script |
 | tests/ | Own tests, known misses, planted fault patches |
 | signoff/ | Configurations, locked limits, pending list, the crossings configuration |
 | doc/ | Design review, design notes, crossings, the stretch attempts |
