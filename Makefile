@@ -17,6 +17,7 @@ all: netlists seq-image
 include mk/seq.mk
 include mk/model.mk
 include mk/layout.mk
+include mk/flow.mk
 
 netlists: $(NETLISTS)
 
