@@ -50,7 +50,7 @@ check-schematics:
 
 # own tests of the measurements, the schematics, the sequencer and the channel
 unit-test:
-	$(PYTHON) -m unittest tests.test_measure tests.test_model -v
+	$(PYTHON) -m unittest tests.test_measure tests.test_model tests.test_records -v
 
 channel-test: all layout
 	$(PYTHON) -m unittest tests.test_channel -v

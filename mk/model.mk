@@ -9,3 +9,8 @@ build/rtl/stim_channel_model_tb.vvp: rtl/stim_channel_model.sv tests/model/stim_
 model-test: build/rtl/stim_channel_model_tb.vvp
 	$(VVP) -n $< >build/rtl/stim_channel_model_tb.log 2>&1; status=$$?; cat build/rtl/stim_channel_model_tb.log; \
 	  [ $$status -eq 0 ] && grep -qx "failures = 0" build/rtl/stim_channel_model_tb.log
+
+# records too long for CI, on the model, written to doc/records.md
+.PHONY: records
+records: all layout
+	$(PYTHON) tools/records.py
