@@ -1,6 +1,6 @@
 # WAKE-UP SEQUENCER
 IVERILOG ?= iverilog
-VVP ?= vvp
+PYTHON ?= python3
 
 .PHONY: seq-test seq-image
 
@@ -11,9 +11,7 @@ build/rtl/stim_seq.vvp: rtl/stim_seq.sv
 	@mkdir -p build/rtl
 	$(IVERILOG) -g2012 -o $@ $<
 
-build/rtl/stim_seq_tb.vvp: rtl/stim_seq.sv tests/seq/stim_seq_tb.sv
+# the sign-off bench sequencer_bench, run here into build/rtl; any failed check fails the target
+seq-test:
 	@mkdir -p build/rtl
-	$(IVERILOG) -g2012 -o $@ $^
-
-seq-test: build/rtl/stim_seq_tb.vvp
-	$(VVP) -n $< >build/rtl/stim_seq_tb.log 2>&1; status=$$?; cat build/rtl/stim_seq_tb.log; exit $$status
+	SIGNOFF_DIR=$(CURDIR)/build/rtl $(PYTHON) benches/sequencer.py --strict
