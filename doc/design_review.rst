@@ -60,12 +60,12 @@ The plan was reviewed against the requirements before design work, and a second 
      - Shorting in the gap between phases costs 3.8 nC.
      - Minor
      - SHORT_REQ stays low for the whole pair.
-     - biphasic and channel.
+     - biphasic, channel and sequencer_bench.
    * - R11
      - A request already low at READY cuts the first phase.
      - Minor
      - SHORT opens only on a falling SHORT_REQ after READY.
-     - tests/seq (Icarus), wake.
+     - sequencer_bench (Icarus, with the model), wake.
    * - R12
      - L = 1 µm misses the stretch row.
      - Minor
