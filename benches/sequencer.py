@@ -13,7 +13,7 @@ import sys
 
 ROOT = os.getcwd()
 SOURCES = ("rtl/stim_seq.sv", "rtl/stim_channel_model.sv", "benches/sequencer_tb.sv")
-FIGURES = ("latency_max_us", "settle_us", "least_lead_us", "failures", "unknown_outputs")
+FIGURES = ("latency_min_us", "latency_max_us", "settle_us", "least_lead_us", "failures", "unknown_outputs")
 
 
 class BenchError(Exception):

@@ -98,19 +98,19 @@ module sequencer_tb #(
     real phase_worst;
     realtime last_unsettled;
 
-    function automatic real error_of_target();
-        return (iout - model.target) / model.target;
+    function automatic real magnitude(input real value);
+        return value < 0.0 ? -value : value;
     endfunction
 
     initial begin
+        real current, error;
         #(STEP / 2);
         forever begin
-            if (watch_muted && (iout < 0.0 ? -iout : iout) > muted_worst)
-                muted_worst = iout < 0.0 ? -iout : iout;
-            if (watch_phase && (error_of_target() < 0.0 ? -error_of_target() : error_of_target()) > phase_worst)
-                phase_worst = error_of_target() < 0.0 ? -error_of_target() : error_of_target();
-            if (watch_settle && (error_of_target() > LIMIT || error_of_target() < -LIMIT))
-                last_unsettled = $realtime;
+            current = magnitude(iout);
+            error = magnitude((iout - model.target) / model.target);
+            if (watch_muted && current > muted_worst) muted_worst = current;
+            if (watch_phase && error > phase_worst) phase_worst = error;
+            if (watch_settle && error > LIMIT) last_unsettled = $realtime;
             #(STEP);
         end
     end
@@ -141,15 +141,17 @@ module sequencer_tb #(
         return PD === 1'b1 && SHORT === 1'b1 && READY === 1'b0;
     endfunction
 
+    typedef enum {PD_FALL, PD_RISE, READY_RISE, SHORT_FALL, SHORT_RISE} output_event_t;
+
     // Wait for an output event with a limit, so a missing event fails the check.
-    task automatic wait_event(input int which, input int cycles);
+    task automatic wait_event(input output_event_t which, input int cycles);
         fork : wait_limited
             case (which)
-                0: @(negedge PD);
-                1: @(posedge PD);
-                2: @(posedge READY);
-                3: @(negedge SHORT);
-                4: @(posedge SHORT);
+                PD_FALL: @(negedge PD);
+                PD_RISE: @(posedge PD);
+                READY_RISE: @(posedge READY);
+                SHORT_FALL: @(negedge SHORT);
+                SHORT_RISE: @(posedge SHORT);
             endcase
             #(cycles * PERIOD);
         join_any
@@ -182,12 +184,12 @@ module sequencer_tb #(
         wake_edge = edge_count;
         muted_worst = 0.0;
         watch_muted = 1'b1;
-        wait_event(0, 5);
+        wait_event(PD_FALL, 5);
         check(PD === 1'b0 && pd_fall_edge == wake_edge + 3, $sformatf(
               "PD falls on the third edge after WAKE (WAKE after edge %0d, PD on %0d)", wake_edge, pd_fall_edge));
         check(SHORT === 1'b1 && READY === 1'b0, "SHORT closed and READY low when PD clears");
         fork
-            wait_event(2, HOLD_CYCLES + 2);
+            wait_event(READY_RISE, HOLD_CYCLES + 2);
             begin
                 while (READY !== 1'b1 && edge_count <= pd_fall_edge + HOLD_CYCLES + 1) begin
                     @(negedge CLK);
@@ -208,7 +210,7 @@ module sequencer_tb #(
         after_edge(phase);
         SHORT_REQ = 1'b0;
         request_time = $realtime;
-        wait_event(3, 4);
+        wait_event(SHORT_FALL, 4);
         check(SHORT === 1'b0, "SHORT opens on a falling SHORT_REQ");
         if (SHORT === 1'b0) begin
             latency = short_fall_time - request_time;
@@ -226,7 +228,7 @@ module sequencer_tb #(
         after_edge(phase);
         SHORT_REQ = 1'b1;
         request_time = $realtime;
-        wait_event(4, 4);
+        wait_event(SHORT_RISE, 4);
         check(SHORT === 1'b1, "SHORT closes on a rising SHORT_REQ");
         if (SHORT === 1'b1)
             check(short_rise_time - request_time <= 3.0 * PERIOD, $sformatf(
@@ -239,7 +241,7 @@ module sequencer_tb #(
         bit was_open = SHORT === 1'b0;
         after_edge(phase);
         WAKE = 1'b0;
-        wait_event(1, 5);
+        wait_event(PD_RISE, 5);
         check(PD === 1'b1, "PD rises after WAKE falls");
         if (was_open) begin
             check(short_rise_edge != short_edge_before && pd_rise_edge == short_rise_edge + 1, $sformatf(
@@ -282,13 +284,13 @@ module sequencer_tb #(
         SHORT_REQ = 1'b0;
         after_edge(phase);
         WAKE = 1'b1;
-        wait_event(0, 5);
+        wait_event(PD_FALL, 5);
         check(PD === 1'b0 && pd_fall_edge != pd_fall_before, "PD clears before the drop");
         repeat (cycles) @(posedge CLK);
         #(phase);
         WAKE = 1'b0;
         fork
-            wait_event(1, HOLD_CYCLES + 5);
+            wait_event(PD_RISE, HOLD_CYCLES + 5);
             begin
                 while (PD !== 1'b1 && edge_count <= pd_fall_edge + HOLD_CYCLES + 5) begin
                     @(negedge CLK);
