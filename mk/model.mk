@@ -1,4 +1,5 @@
 # REAL-NUMBER MODEL
+VVP ?= vvp
 .PHONY: model-test
 
 build/rtl/stim_channel_model_tb.vvp: rtl/stim_channel_model.sv tests/model/stim_channel_model_tb.sv

@@ -9,7 +9,7 @@ module stim_channel_model #(
     parameter real OFFSET = 0.0,          // A at zero input, trim code 0
     parameter real TRIM_STEP = 5.0e-6,    // A per code with TRIM_SIGN high
     parameter real CLAMP = 3.0e-3,        // A
-    parameter real SETTLE = 3.0e-6,       // s from release to within 1 %
+    parameter real SETTLE = 2.0e-6,       // s from release to within 1 %
     parameter real TIME_STEP = 10.0e-9    // s
 ) (
     input  real        VIN,
@@ -44,6 +44,7 @@ module stim_channel_model #(
     end
 
     // RELEASE AND MUTE
+    // A step of VIN settles with the same time constant as a release.
     // Power-down and a closed short both mute the output at once. An unknown
     // control mutes it too, so the output never follows a control it cannot read.
     initial IOUT = 0.0;
