@@ -9,7 +9,7 @@ GENERATED := stim_opamp stim_trim_dac stim_short stim_bias
 SCHEMATICS := $(GENERATED:%=xschem/%.sch)
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists schematics check-schematics test unit-test channel-test channel plot-tools crossings signoff clean
+.PHONY: all netlists schematics check-schematics test unit-test channel-test channel plot-tools plots crossings signoff clean
 .DELETE_ON_ERROR:
 
 all: netlists seq-image
@@ -50,7 +50,7 @@ check-schematics:
 
 # own tests of the measurements, the schematics, the sequencer and the channel
 unit-test:
-	$(PYTHON) -m unittest tests.test_measure tests.test_model tests.test_records -v
+	$(PYTHON) -m unittest tests.test_measure tests.test_model tests.test_records tests.test_datasheet -v
 
 channel-test: all layout
 	$(PYTHON) -m unittest tests.test_channel -v
@@ -63,6 +63,13 @@ plot-tools:
 channel: all layout plot-tools
 	signoff sim signoff/stim.toml channel --corner tt
 	$(PYTHON) tools/plot_channel.py build/signoff/stim.sim.channel/spec/channel/tt/channel.txt doc/channel_tt.png
+
+# datasheet plots, from bench runs made here (the channel and layout plots come with their own targets)
+plots: all layout plot-tools channel layout-plot
+	signoff sim signoff/stim.toml linearity --corner tt,ss,ff,sf,fs
+	signoff sim signoff/stim.toml wake --corner tt
+	signoff sim signoff/stim.toml cmfb_loop --corner ss
+	$(PYTHON) tools/plot_datasheet.py build/signoff doc
 
 # every configuration in signoff/, whole
 signoff: all

@@ -23,8 +23,9 @@ alogic [clk_d rst_n_d wake_d short_req_d] [pd_d short_d ready_d] seq_logic
 * The reset values are forced until the first rising CLK, when the Verilog
 * outputs are still the reset values and the bridge has caught up.
 * The bench must pulse RST_N low after the operating point. d_cosim hands the
-* Verilog no edge at time zero, so a reset held low from the start resets no
-* flop, and the outputs stay unknown until a clocked state sets them.
+* Verilog no edge at time zero, so a reset held low from the start and released
+* before the first rising CLK resets no flop, and the outputs stay unknown
+* until a clocked state sets them.
 .model seq_one d_pullup
 .model seq_flag d_dff ic=0 clk_delay=2n
 .model seq_or d_or rise_delay=10p fall_delay=10p

@@ -17,7 +17,7 @@ def main(source, target):
     axis.plot(t * 1e6, i * 1e3, linewidth=1)
     axis.set_xlabel("time (us)")
     axis.set_ylabel("electrode current (mA)")
-    axis.set_title("channel bench, tt, schematic")
+    axis.set_title("channel bench, tt, extracted core, other leaves schematic")
     axis.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(target)

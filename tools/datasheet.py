@@ -1,0 +1,151 @@
+#!/usr/bin/env python3
+"""Fill the generated tables of doc/datasheet.md from a whole `signoff run`.
+
+datasheet.py [SPEC] reads SPEC/values.csv and the model bench's logs under
+SPEC (default build/signoff/stim/spec), and the core's values.csv of its own
+run, and rewrites the parts of the datasheet between the GENERATED markers.
+"""
+import argparse
+import csv
+import os
+import re
+import sys
+import tomllib
+
+ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+CORNERS = ["tt", "ss", "ff", "sf", "fs"]
+MODEL_FIGURES = ("transfer_ma_per_v", "offset_ua", "trim_step_ua", "settle_us", "error_pct")
+
+# where each row's figure comes from, by the bench that prints it
+SOURCES = {"model": "model against extracted core", "sequencer_bench": "RTL and model in Icarus",
+           "sequencer_flow": "routed layout"}
+DEFAULT_SOURCE = "extracted core, other leaves schematic"
+
+
+class DatasheetError(Exception):
+    pass
+
+
+def rows_from(paths):
+    """Each [[spec]] row of the given files, in order: name, figure, min or max, unit, about."""
+    rows = []
+    for path in paths:
+        with open(path, "rb") as handle:
+            for row in tomllib.load(handle).get("spec", []):
+                rows.append(row)
+    return rows
+
+
+def worst_by_corner(values, rows):
+    """{row: {corner: worst value}} from values.csv lines; the worst of the samples at each corner."""
+    bound = {row["name"]: ("min" if "min" in row else "max") for row in rows}
+    table = {}
+    for line in values:
+        name, where, value = line["row"], line["where"], line["value"]
+        if name not in bound:
+            continue
+        corner = where.split()[0]
+        try:
+            number = float(value)
+        except ValueError:
+            raise DatasheetError(f"values.csv: {name} at {where} is not a number: {value!r}") from None
+        kept = table.setdefault(name, {})
+        if corner not in kept:
+            kept[corner] = number
+        else:
+            kept[corner] = min(kept[corner], number) if bound[name] == "min" else max(kept[corner], number)
+    return table
+
+
+def read_values(path):
+    try:
+        with open(path, newline="") as handle:
+            lines = list(csv.DictReader(handle))
+    except OSError as error:
+        raise DatasheetError(f"{path}: {error.strerror}") from None
+    if not lines or not {"row", "where", "value"} <= set(lines[0]):
+        raise DatasheetError(f"{path}: no rows, or not the columns row, where, value")
+    return lines
+
+
+def model_figures(text):
+    found = dict(re.findall(r"^(\w+) = (\S+)$", text, re.M))
+    try:
+        return {name: float(found[name]) for name in MODEL_FIGURES}
+    except (KeyError, ValueError):
+        raise DatasheetError("the model bench's log lacks a figure or has a garbled one") from None
+
+
+def limit_text(row):
+    if "min" in row:
+        return f"≥ {row['min']:g}"
+    if "max" in row:
+        return f"≤ {row['max']:g}"
+    return "reported"
+
+
+def electrical(rows, table):
+    lines = ["| Row | Limit | Unit | " + " | ".join(CORNERS) + " | From |", "|---" * (4 + len(CORNERS)) + "|"]
+    for row in rows:
+        figures = table.get(row["name"], {})
+        bench = row["figure"].split(".")[0]
+        cells = [f"{figures[c]:.4g}" if c in figures else "–" for c in CORNERS]
+        lines.append(f"| {row['about']} | {limit_text(row)} | {row.get('unit', '')} | " + " | ".join(cells)
+                     + f" | {SOURCES.get(bench, DEFAULT_SOURCE)} |")
+    return lines
+
+
+def transfer(models):
+    lines = ["| Corner | Transfer (mA/V) | Offset at code 0 (µA) | Trim step at the electrode (µA) | Release settling (µs) |"
+             " Model error at half scale (%) |", "|---|---|---|---|---|---|"]
+    for corner in CORNERS:
+        figures = models[corner]
+        lines.append(f"| {corner} | {figures['transfer_ma_per_v']:.4g} | {figures['offset_ua']:.2g} |"
+                     f" {figures['trim_step_ua']:.3g} | {figures['settle_us']:.3g} | {figures['error_pct']:.2g} |")
+    return lines
+
+
+def replace(text, key, lines):
+    start = f"<!-- GENERATED {key}: tools/datasheet.py writes this table from a whole signoff run -->"
+    end = f"<!-- END {key} -->"
+    if start not in text or end not in text:
+        raise DatasheetError(f"the datasheet has no {key} markers")
+    before, rest = text.split(start, 1)
+    _, after = rest.split(end, 1)
+    return before + start + "\n" + "\n".join(lines) + "\n" + end + after
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("spec", nargs="?", default=os.path.join(ROOT, "build/signoff/stim/spec"))
+    parser.add_argument("--core-spec", default=os.path.join(ROOT, "build/signoff/stim_core/spec"))
+    parser.add_argument("--datasheet", default=os.path.join(ROOT, "doc/datasheet.md"))
+    args = parser.parse_args(argv)
+    try:
+        rows = rows_from([os.path.join(ROOT, "signoff/stim.limits.toml"), os.path.join(ROOT, "signoff/stim.toml")])
+        table = worst_by_corner(read_values(os.path.join(args.spec, "values.csv")), rows)
+        core_rows = rows_from([os.path.join(ROOT, "signoff/stim_core.limits.toml")])
+        table.update(worst_by_corner(read_values(os.path.join(args.core_spec, "values.csv")), core_rows))
+        rows += core_rows
+        models = {}
+        for corner in CORNERS:
+            path = os.path.join(args.spec, "model", corner, "command.log")
+            try:
+                with open(path) as handle:
+                    models[corner] = model_figures(handle.read())
+            except OSError:
+                raise DatasheetError(f"{path} is missing") from None
+        with open(args.datasheet) as handle:
+            text = handle.read()
+        text = replace(text, "ELECTRICAL", electrical(rows, table))
+        text = replace(text, "TRANSFER", transfer(models))
+    except DatasheetError as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    with open(args.datasheet, "w") as handle:
+        handle.write(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
