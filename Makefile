@@ -4,12 +4,10 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 LEAVES := stim_opamp stim_gm stim_cmfb stim_core stim_trim_dac stim_short stim_bias
-GENERATED := stim_opamp stim_trim_dac stim_short stim_bias
 
-SCHEMATICS := $(GENERATED:%=xschem/%.sch)
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists schematics check-schematics test unit-test channel-test channel plot-tools crossings signoff clean
+.PHONY: all netlists test unit-test channel-test channel plot-tools crossings signoff clean
 .DELETE_ON_ERROR:
 
 all: netlists seq-image
@@ -18,13 +16,6 @@ include mk/seq.mk
 include mk/layout.mk
 
 netlists: $(NETLISTS)
-
-schematics: $(SCHEMATICS)
-
-# stim_gm, stim_cmfb and stim_core are drawn in xschem and have no device list.
-# The other leaves are generated from their hand-written device list and committed.
-$(SCHEMATICS): xschem/%.sch: cells/%.cir tools/cir2sch.py
-	$(PYTHON) tools/cir2sch.py $< $@
 
 # stim_core places the symbols of stim_gm and stim_cmfb
 build/xschem/stim_core.spice: xschem/stim_gm.sch xschem/stim_gm.sym xschem/stim_cmfb.sch xschem/stim_cmfb.sym
@@ -38,15 +29,7 @@ build/xschem/%.spice: xschem/%.sch
 	  -o build/xschem -N $*.spice $< >build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* (see build/xschem/$*.log)"; rm -f $@; exit 1; }
 
-# committed generated schematics must equal what the generator writes now
-check-schematics:
-	@mkdir -p build/check
-	@for cell in $(GENERATED); do \
-	  $(PYTHON) tools/cir2sch.py cells/$$cell.cir build/check/$$cell.sch || exit 1; \
-	  cmp -s build/check/$$cell.sch xschem/$$cell.sch || { echo "xschem/$$cell.sch is stale: run make schematics"; exit 1; }; \
-	done
-
-# own tests of the measurements, the schematics, the sequencer and the channel
+# own tests of the measurements, the sequencer and the channel
 unit-test:
 	$(PYTHON) -m unittest tests.test_measure -v
 
@@ -84,7 +67,7 @@ crossings: all layout
 	    || { echo "crossings: $$bench gave no figures (build/crossings/$$bench.log)"; exit 1; }; \
 	done
 
-test: unit-test check-schematics seq-test channel-test signoff
+test: unit-test seq-test channel-test signoff
 
 clean:
 	rm -rf build

@@ -89,8 +89,8 @@ The plan was reviewed against the requirements before design work, and a second 
    * - R13
      - The leaf schematics were grids of symbols written by a program from device lists, with no wires.
      - Serious
-     - stim_gm, stim_cmfb and the new leaf stim_core are drawn in xschem by signal flow, with buses for unit strings. Their device lists went after one netgen comparison. The other four leaves follow.
-     - The comparison recorded in the design notes; make check-schematics for the four leaves still generated.
+     - Every leaf is drawn in xschem by signal flow, with buses for unit strings and for the trim DAC's unit sinks. The device lists and their converter went after one netgen comparison per cell.
+     - The comparisons recorded in the design notes.
    * - R14
      - The lead-swing row printed 1.1 V whatever the circuit did, and the nMOS cascode kept 0.11 V of Vds at full scale (sf).
      - Serious

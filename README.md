@@ -51,7 +51,7 @@ The main job, the channel bench at tt (wake, a ±2 mA pair, sleep under stim_seq
 
     make channel
 
-It installs matplotlib on first use. The tests (measurement tests, freshness of the generated schematics, the sequencer's Icarus test, the channel test at tt, then `signoff run` whole on each configuration in signoff/):
+It installs matplotlib on first use. The tests (measurement tests, the sequencer's Icarus test, the channel test at tt, then `signoff run` whole on each configuration in signoff/):
 
     make test
 
@@ -69,13 +69,12 @@ The project needs `signoff`, the sign-off command of this machine, with ngspice 
 
 | Folder | Content |
 |---|---|
-| xschem/ | Leaf schematics. stim_gm, stim_cmfb and stim_core are drawn; stim_opamp, stim_bias, stim_short and stim_trim_dac are still written from cells/ by tools/cir2sch.py. The Makefile netlists all of them. |
-| cells/ | Hand-written device lists of the four leaves not drawn yet, one subcircuit each, with a sizing reason per device |
+| xschem/ | Leaf schematics, drawn in xschem, with the reason for each device's size beside it. The Makefile netlists them. |
 | layout/ | stim_core.tcl, the Magic script that places and wires the drawn core |
 | spice/ | stim_drive, stim_channel and the sequencer's co-simulation harness |
 | rtl/ | stim_seq.sv |
 | benches/ | ngspice decks and the trim, biphasic and wake command benches |
-| tools/ | Schematic generator, bench measurements, plot |
+| tools/ | Bench measurements, plot |
 | tests/ | Own tests, known misses, planted fault patches |
 | signoff/ | Configurations, locked limits, pending list, the crossings configuration |
 | doc/ | Design review, design notes, crossings, the stretch attempts |
