@@ -32,7 +32,7 @@ One note per design failure met while building the channel, with its cause and f
 
 ## Drawn schematics
 
-stim_gm and stim_cmfb are drawn in xschem, and the schematic is the only source of each cell. Supplies run along the top and ground along the bottom of every group, and the signal flows from left to right: the attenuator strings driven by VP and VN, then the drive clamp beside the gates it holds, the mute switches, the two cascoded output stacks and OUTP and OUTN. The bias tree, the replica references and the two replica loops sit in a row above, and the power-down switches are grouped on the right. Connections inside a group are wires. Labels are used for the ports, the rails and the nets that run between groups (gates, bias lines, loop nodes). stim_core places the stim_gm and stim_cmfb symbols and is netlisted hierarchically into build/xschem/stim_core.spice. Its loop pins stay separate ports so that the loop benches can break each loop.
+Every leaf is drawn in xschem, and the schematic is the only source of each cell. In stim_gm and stim_cmfb, supplies run along the top and ground along the bottom of every group, and the signal flows from left to right: the attenuator strings driven by VP and VN, then the drive clamp beside the gates it holds, the mute switches, the two cascoded output stacks and OUTP and OUTN. The bias tree, the replica references and the two replica loops sit in a row above, and the power-down switches are grouped on the right. Connections inside a group are wires. Labels are used for the ports, the rails and the nets that run between groups (gates, bias lines, loop nodes). stim_core places the stim_gm and stim_cmfb symbols and is netlisted hierarchically into build/xschem/stim_core.spice. Its loop pins stay separate ports so that the loop benches can break each loop.
 
 Every resistor string is drawn as two vectored instances, the units above the tap and the units below it (RNPT[8:0] and RNPB[1:0] for the nMOS gate GNP). xschem expands them unit by unit, so the device names of the strings follow its expansion and differ from the old device list:
 
@@ -45,9 +45,36 @@ Every resistor string is drawn as two vectored instances, the units above the ta
 
 The other strings follow the same pattern. The internal string nodes are now RNP[7:0] above the tap and RNP[8] below it, in place of RNP_1 … RNP_8 and RNP_b1. Every other device and net keeps its name, and the ports and their order are unchanged.
 
+The four smaller leaves are drawn by the same rules, with the reason for each device's size written beside it:
+
+- stim_opamp runs from the bias mirror on the left through the input pair and its mirror load to the output stage, with the Miller network between x1 and OUT and the power-down clamps on the right.
+- stim_short runs from SHORT through the DVDD inverter, the level shifter, the two buffers and the slow gate drivers to the transmission gate across OUTP and OUTN.
+- stim_bias has the PD level shifter on the left, then the IBIAS switch, the input diode and the pMOS mirror with one output per block, and the VMID divider on the right.
+- stim_trim_dac has the level shifters on the left, then the power-down clamps, the bias input, one column per bit (unit sinks, cascode, steering and dump switch) and the sign select on the right.
+
+The trim DAC's unit sinks are one vectored instance per bit (MU0, MU1[1:0], MU2[3:0], MU3[7:0], MU4[15:0]). Its two input units (MI[1:0]), its five tail clamps (MPT[4:0]) and the six devices of the TRIM[4:0] level shifters are vectored too, so the shifters are drawn once and carry the buses bit[4:0], bitb[4:0] and trimb[4:0]. The VMID divider of stim_bias is drawn as the two strings RVT[4:0] and RVB[4:0].
+
+stim_opamp and stim_short keep every device and net name. In stim_bias only the divider changed (XRVT1 … XRVT5 became XRVT[4] … XRVT[0] and RVT_1 … RVT_4 became RVT[3] … RVT[0], and the same for RVB). The devices of stim_trim_dac are named by function:
+
+| Old name | Drawn name |
+|---|---|
+| XR1, XM1 (bias resistor and input cascode) | XR1, XMCI |
+| XM2, XM3 (input units) | XMI[1], XMI[0] |
+| XM4, XM5, XM6 (clamps of IBN, biasn and tailin) | XMPI, XMPB, XMPS |
+| XM7 … XM11 (clamps of tail0 … tail4) | XMPT[0] … XMPT[4] |
+| Unit sinks of bits 0 to 4 (XM12, XM16 and XM17, … XM39 to XM54) | XMU0, XMU1[1:0], XMU2[3:0], XMU3[7:0], XMU4[15:0] |
+| Cascode, steering and dump switch of bit k | XMCk, XMSTk, XMDUk |
+| XM58, XM59 (sign select) | XMSP, XMSN |
+| XM60 … XM89 (level shifters of TRIM0 … TRIM4, six devices each) | XMLIP[k], XMLIN[k], XMLA[k], XMLB[k], XMLPA[k], XMLPB[k] |
+| XM90 … XM95 (level shifter of TRIM_SIGN) | XMSIP, XMSIN, XMSA, XMSB, XMSPA, XMSPB |
+
+Its nets tail0, bit0, bitb0 and trim0_b became tail[0], bit[0], bitb[0] and trimb[0], and so on for the other bits. The ports and their order are unchanged in every cell.
+
+xschem writes the devices in the order in which they are placed in the schematic, and ngspice draws mismatch in instance order. Each drawn leaf keeps the order of its old device list, except in stim_trim_dac, where the bit level shifters come device by device in place of bit by bit and the tail clamps come from bit 4 down. Those are switches, and every other device keeps its draw: with two mismatch samples the quiescent bench gives the same figures before and after (below).
+
 ### Comparison with the device lists
 
-Before the device lists were removed, each drawn netlist from `make all` was compared once with the netlist that the old flow wrote from cells/NAME.cir (kept as build/reference/NAME.spice):
+Before the device lists were removed, each drawn netlist from `make all` was compared once with the netlist that the old flow wrote from its device list (kept as build/reference/NAME.spice):
 
     netgen -batch lvs "build/xschem/stim_gm.spice stim_gm" "build/reference/stim_gm.spice stim_gm" \
       $PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl build/lvs/stim_gm.out
@@ -56,8 +83,14 @@ Before the device lists were removed, each drawn netlist from `make all` was com
 |---|---|---|---|---|
 | stim_gm | 168 and 168 | 121 and 121 | 93 devices, 49 nets | Circuits match uniquely |
 | stim_cmfb | 59 and 59 | 54 and 54 | 22 devices, 17 nets | Circuits match uniquely |
+| stim_opamp | 15 and 15 | 12 and 12 | 15 devices, 12 nets | Circuits match uniquely |
+| stim_short | 16 and 16 | 13 and 13 | 16 devices, 13 nets | Circuits match uniquely |
+| stim_bias | 36 and 36 | 28 and 28 | 28 devices, 20 nets | Circuits match uniquely |
+| stim_trim_dac | 96 and 96 | 44 and 44 | 69 devices, 44 nets | Circuits match uniquely |
 
 No property errors were reported, so W, L and nf agree on every device. Because the kit's setup merges series resistors, the comparison was repeated with series and parallel merging disabled for every device class, and both cells again matched uniquely with all 168 and 59 devices compared one to one. Every MOS and capacitor line of the drawn netlists is also identical to the old one, junction-area expressions included.
+
+The four smaller leaves were compared the same way, each drawn netlist from `make netlists` against the netlist that `make netlists` wrote from the generated schematic just before it was replaced (kept outside the repository), once with the kit's setup and once with series and parallel merging disabled for every device class. Both runs of each cell matched uniquely with no property errors. The drawn netlists of stim_opamp and stim_short are also identical line for line to the old ones, and that of stim_bias differs only in the names of the divider units and nodes.
 
 The comparison was repeated after XCCP, the capacitor of the pMOS replica loop, grew to 42 × 42 µm (3.5 pF). The drawn change was compared with the netlist written from the updated device list, with the same counts and the same result, again with and without merging.
 
@@ -79,9 +112,25 @@ stim_core is now simulated from its extracted layout, and the drawn stim_core ne
 | linearity bench, tt, extracted core: nonlinearity | 0.4450 % |
 | linearity bench, tt, extracted core: current at ±1 V | 2.456 mA |
 
-Note that the quiescent fault patch changes only the schematic. On the extracted core the quiescent figure stays at 3.69 mA with the patch applied (quiescent bench, tt), so the fault is caught by quiescent_current only if the same change is made in the layout.
+Note that the first fault patch (XMRN in stim_gm) changes only the schematic. On the extracted core the quiescent figure stays at 3.69 mA with the patch applied (quiescent bench, tt), so the fault is caught by quiescent_current only if the same change is made in the layout.
+
+The four smaller leaves were drawn with stim_core already simulated from its layout. Every figure below is from `signoff sim signoff/stim.toml BENCH --corner tt` with those four leaves simulated from their schematics and stim_core from its extracted netlist. "Before" is the tree with the device lists (drive_error from a clean copy of it), "after" the drawn leaves.
+
+| Run | Before (device lists) | After (drawn) |
+|---|---|---|
+| quiescent bench, tt | 3.6909 mA | 3.6909 mA |
+| quiescent bench, tt, two mismatch samples | 3.5834 to 3.6977 mA | 3.5834 to 3.6977 mA |
+| linearity bench, tt: nonlinearity | 0.44527 % | 0.44527 % |
+| linearity bench, tt: transfer | 2.5152 mA/V | 2.5152 mA/V |
+| linearity bench, tt: current at ±1 V | 2.4554 mA | 2.4554 mA |
+| linearity bench, tt: output common mode error | 5.934 mV | 5.934 mV |
+| drive_error bench, tt | 0.50494 mV | 0.50494 mV |
+
+With tests/cases/fault_quiescent_bias_mirror.patch applied to a copy of the drawn tree (`patch -p1`, then `make netlists layout`), build/xschem/stim_bias.spice has XMP3 at W=400 and the quiescent bench at tt reads 5.636 mA (schematic leaves, extracted core), against 3.691 mA without it. The other corners, the other benches and the fault through `signoff run` were not run for these figures.
 
 ### Failures met
 
 - **CMFB mirror nodes split in the first drawing.** The power-down switches reached DN, DN1 and DP through labels, but the wired mirror nodes carried no label, so xschem named them net1 to net3 and the switches hung on separate nets. The mirror nodes now carry their labels, and the drawn netlist matches.
 - **xschem exited with status 10 on stim_gm once its symbol existed.** The symbol's pins were marked in and out, while the schematic's ports are iopins. All symbol pins are now inout.
+- **Compensation node of stim_opamp named net1.** The node between RZ and CC was wired but carried no label, so xschem gave it a name of its own. It matched anyway, since netgen compares by connection, but the node now carries the label cz of the old device list.
+- **Merging stayed on in the first unmerged comparison.** The kit's netgen setup takes `parallel disable` and `series disable`, and the first attempt asked for `none`, which changed nothing (stim_bias still merged 36 devices into 28). With `disable` every device was compared one to one.
