@@ -29,6 +29,7 @@ One note per design failure met while building the channel, with its cause and f
 - **pMOS replica loop at 43.5° at fs with the drawn core.** The interleaved replica strings carry more wire capacitance than the schematic guessed. XCCP went from 1.8 to 3.5 pF: 59.6° at fs (cmfb_loop, extracted).
 - **Headroom could not be read from the extracted core.** Its devices are one per finger under names of their own. The headroom deck copies each device's terminal voltages onto a probe finger outside the channel and reads the probe's Vdsat.
 - **Sequencer outputs unknown until the second clock edge in every co-simulated bench.** RST_N was held low from the operating point and released at 0.2 µs, before the first rising CLK. d_cosim hands the Verilog no edge at time zero, so the asynchronous reset never fired, and no clock edge fell inside it. PD and SHORT read low from the first rising CLK (0.5 µs), when the start-up hold let go, until 1.5 µs, when the SLEEP state set them, so the channel was briefly awake and open before WAKE. The power-down step at 1.5 µs also made ngspice reject a step after Icarus had advanced past it, and 3 of 50 wake runs stopped on "time reversal in Icarus Shim VPI". The benches now pulse RST_N low at 50 ns, and the wake measurement fails when the switch opens before WAKE. Ten samples at ss then ran without the error, the largest glitch 7.86 µA (wake, ss, extracted core).
+- **Model bench ran the model at its defaults.** The parameters went to iverilog as Python reprs of NumPy floats ("np.float64(...)"), which iverilog rejected as a bad override while still exiting 0, so the first run at tt compared the default model (1.04 %). The bench now writes plain numbers and fails on any error that iverilog prints. The same run then gave 0.47 % at tt (model bench, extracted core).
 
 ## Drawn schematics
 

@@ -1,0 +1,125 @@
+# alder-stim datasheet
+
+alder-stim is one charge-balanced biphasic current channel for an implantable nerve stimulator, delivered as a hard macro on SKY130 with one 5 V supply. It turns a voltage VIN about its own half-supply reference VMID into a differential current through a bipolar cuff electrode, ±2 mA into 1 kΩ with a 1 µF blocking capacitor. A complementary linear transconductor sets the current, a common-mode loop holds the electrode leads at VMID, a 5-bit trim DAC cancels the offset, a transmission-gate switch shorts the electrode between pulses, and a small sequencer (stim_seq, 1.8 V logic) wakes the channel and opens the short only once it has settled.
+
+The channel has no clock of its own. It needs a 10 µA bias current, a 1 MHz clock for stim_seq, and the driving circuit's VIN referred to VMID. A stimulation is a pair of phases of opposite sign and equal width. Between pairs the channel stays awake with the short closed, which discharges the blocking capacitor, and between trains it sleeps.
+
+Every figure below names the run that made it. Runs of the channel simulate stim_core (the transconductor and its CMFB) from the netlist extracted from its layout, and the other leaves (op-amps, bias, trim DAC, switches) from their schematics with estimated wire loads. Model figures are runs of rtl/stim_channel_model.sv in Icarus.
+
+## Pins
+
+### stim_channel
+
+| Pin | Direction | Domain | Function |
+|---|---|---|---|
+| VDD, VSS | supply | 5 V | 4.5 to 5.5 V |
+| DVDD | supply | 1.8 V | Input level shifters only |
+| IBIAS | input | analog | 10 µA sourced from VDD into the macro. Opened, and pulled to VDD, in power-down |
+| VIN | input | analog | VMID ± 1 V. Beyond that range, up to either rail, the clamp holds the current below 3 mA |
+| VMID | output | analog | Half-supply reference for the circuit that drives VIN |
+| OUTP, OUTN | output | analog | Electrode terminals. Current flows out of OUTP when VIN is above VMID |
+| PD | input | DVDD | High powers the channel down |
+| SHORT | input | DVDD | High closes the electrode short and mutes the drive |
+| TRIM0 to TRIM4 | input | DVDD | Trim code, TRIM0 the least significant bit |
+| TRIM_SIGN | input | DVDD | Trim polarity |
+
+### stim_seq
+
+| Pin | Direction | Reset | Function |
+|---|---|---|---|
+| CLK | input | | 1 MHz clock |
+| RST_N | input | | Asynchronous reset, active low. It must be held over at least one rising CLK edge |
+| WAKE | input | | Wakes the channel while high |
+| SHORT_REQ | input | | Low opens the electrode short once the channel is ready. It may come from another clock domain |
+| PD | output | 1 | To stim_channel PD |
+| SHORT | output | 1 | To stim_channel SHORT |
+| READY | output | 0 | The channel has settled and may be driven |
+
+## Operating conditions
+
+| Quantity | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDD | 4.5 | 5.0 | 5.5 | V |
+| DVDD | 1.62 | 1.8 | 1.98 | V |
+| Temperature | 0 | 27 | 85 | °C |
+| IBIAS | | 10 | | µA |
+| CLK | | 1 | | MHz |
+| VIN − VMID, linear range | −1 | | 1 | V |
+| Electrode | | 1 kΩ in series with 1 µF, 100 pF from each lead to VSS | | |
+
+The five corners that every figure is taken at are tt (5.0 V, 27 °C), ss (4.5 V, 0 °C), ff (5.5 V, 85 °C), sf (4.5 V, 85 °C) and fs (5.5 V, 0 °C), with the passives at their typical, high or low corner as the architecture's corner table gives.
+
+## Electrical characteristics
+
+Worst figure at each corner from the whole sign-off run named in the README. Rows with mismatch give the worst of their ten samples at that corner. A dash means the row is judged at other corners only.
+
+<!-- GENERATED ELECTRICAL: tools/datasheet.py writes this table from a whole signoff run -->
+<!-- END ELECTRICAL -->
+
+## Transfer
+
+The output current is set by the output pairs' square-law currents, which subtract, so the transfer follows √K of the output devices and falls with temperature as their mobility does. The benches that are stated at 2 mA scale VIN as 0.80 V × (T / 300.15 K)^0.9, which reaches 0.94 V at 85 °C. The model bench measures the transfer at each corner as the best-fit slope of a ±2 mA sweep at trim code 0, and the table below is what it gives the model.
+
+<!-- GENERATED TRANSFER: tools/datasheet.py writes this table from a whole signoff run -->
+<!-- END TRANSFER -->
+
+The transfer is not trimmed. A system that needs a fixed current per volt calibrates it at its own temperature.
+
+![transfer and its deviation from the best-fit line at each corner](datasheet_transfer.png)
+
+## Offset and trim
+
+Without trim, the output offset spreads as the table of electrical characteristics gives (offset before trim, over ten mismatch samples at each corner). The trim DAC sinks 5 µA per code from one output, chosen by TRIM_SIGN. The common-mode loop takes up half of that, so the electrode sees about half a DAC step per code (the trim step of the transfer table).
+
+We trim at each corner of use, awake, with the short open and VIN at VMID:
+
+1. Read the electrode current at code 0 (I0), and at code 31 with TRIM_SIGN high (I+) and low (I−).
+2. The step of each sign is (I+ − I0)/31 and (I− − I0)/31. Take the sign whose step has the opposite sign to I0.
+3. Try first the code round(−I0 / step), limited to 0 to 31.
+4. Read the current at that code and at the codes on either side, and keep the code with the least current.
+
+The residue to expect is at most half a step, about 1.4 µA, plus the DAC's own mismatch between adjacent codes. The worst residue of the sign-off run is in the row of offset after trim. doc/records.md lists the current at every code and sign at each corner, on the model.
+
+## Wake-up, sleep and the short
+
+![wake, release at half scale, sleep and wake again at tt](datasheet_wake.png)
+
+| Event | Timing at 1 MHz |
+|---|---|
+| WAKE rises | PD falls on the third rising CLK edge after it |
+| PD falls | SHORT stays closed for 10 cycles, then READY rises |
+| SHORT_REQ falls after READY | SHORT opens 2 to 3 cycles later |
+| SHORT_REQ rises | SHORT closes 2 to 3 cycles later |
+| WAKE falls | SHORT closes and READY falls 2 to 3 cycles later, and PD rises one cycle after that |
+
+SHORT_REQ must fall at least 5 µs before the first edge of a pair and stay low until its last edge, the gap included. That is 3 cycles of synchroniser and register plus 2 µs of release settling, and sequencer_bench shows a least lead of 4.999 µs with the model released in 2 µs (RTL and model in Icarus). The transistors release faster, to within 1 % in 0.30 to 0.43 µs (model bench, five corners). A request that is already low when READY rises does not open the short. It must rise and fall again.
+
+While SHORT is closed the drive is muted, so VIN may be applied before the pair without moving current through the shorted electrode. The wake-up time and glitch rows of the electrical table are read from the wake bench, which applies half of full scale before WAKE, releases with that drive, returns to zero, sleeps, wakes again and releases at zero drive.
+
+![a ±2 mA biphasic pair at tt, with wake and sleep](channel_tt.png)
+
+## Power-down
+
+With PD high, every bias gate is driven to its rail, IBIAS is opened and pulled to VDD, the VMID divider is opened and the trim DAC is off. The supply current is in the electrical table at 5.5 V, 85 °C, ff. VMID is not driven in power-down.
+
+## Loops
+
+The common-mode loop closes through the electrode leads. Its margin with the electrode attached is in the electrical table (CMFB phase margin at ss, and every loop at every corner at zero and full-scale drive).
+
+![CM loop gain at ss, zero and full-scale drive](datasheet_cm_loop.png)
+
+## Model
+
+rtl/stim_channel_model.sv is a real-number model of the output current for chip simulation. It takes VIN and VMID as reals and PD, SHORT, TRIM and TRIM_SIGN as logic, and gives IOUT in amperes:
+
+- IOUT settles to TRANSFER × (T_REF / TEMP)^0.9 × (VIN − VMID) + OFFSET ± TRIM_STEP × TRIM, held within ±3 mA, with temperatures in kelvin.
+- The settling is first order and reaches 1 % in SETTLE after a release or a step of VIN.
+- IOUT is zero at once while PD or SHORT is high, or unknown.
+
+The model bench gives its parameters at each corner (the transfer table) and compares it with the transistors at half scale of each sign with the trim found by the search (model agreement row). The electrode itself, and the discharge of the blocking capacitor through the short, are outside the model.
+
+## Layout
+
+stim_core occupies 221,660 µm² and is clean in DRC and LVS (stim_core configuration). The output pairs are common-centroid with dummies, with their cascodes in line.
+
+![stim_core layout](stim_core_layout.png)
