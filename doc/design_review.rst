@@ -114,8 +114,8 @@ The plan was reviewed against the requirements before design work, and a second 
    * - R18
      - The transfer spans about 30 % over the corners, and no row shows it.
      - Minor
-     - No gain accuracy is specified. The transfer at each corner is printed by linearity and goes into the datasheet with the model.
-     - linearity (transfer_ma_per_v); the model bench when it is built.
+     - No gain accuracy is specified. The model bench measures the transfer at each corner and gives it to the model at that corner, and the datasheet lists it.
+     - linearity and model (transfer_ma_per_v at every corner), model_agreement.
    * - R19
      - The output common mode sat 61 to 84 mV under VMID at zero drive.
      - Minor
