@@ -65,6 +65,13 @@ stim_seq through the stock OpenROAD-flow-scripts flow on sky130hd (work under bu
 
     make flow
 
+The records too long for CI, on the model (the trim calibration over every code and sign, and a 1000-pair train, at each corner), written to doc/records.md, and the datasheet's plots, from bench runs made by the target:
+
+    make records
+    make plots
+
+After a whole `signoff run` of both configurations, `python3 tools/datasheet.py` fills the datasheet's generated tables from build/signoff.
+
 ## Tools
 
 The project needs `signoff`, the sign-off command of this machine, with ngspice 45 (XSPICE d_cosim), xschem, Magic, Netgen, KLayout's Python module (for the layout picture), Icarus Verilog 13, OpenROAD-flow-scripts under $FLOW_HOME (default /opt/orfs/flow) with OpenROAD, Yosys and KLayout, Python 3 with NumPy (matplotlib for the plots) and the sky130A PDK under $PDK_ROOT. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that what failed is on signoff/pending.
@@ -76,10 +83,10 @@ The project needs `signoff`, the sign-off command of this machine, with ngspice 
 | xschem/ | Leaf schematics, drawn in xschem, with the reason for each device's size beside it. The Makefile netlists them. |
 | layout/ | stim_core.tcl, the Magic script that places and wires the drawn core |
 | spice/ | stim_drive, stim_channel and the sequencer's co-simulation harness |
-| rtl/ | stim_seq.sv |
+| rtl/ | stim_seq.sv and stim_channel_model.sv, the real-number model |
 | flow/ | The sequencer's flow configuration and SDC for sky130hd |
-| benches/ | ngspice decks and the trim, biphasic and wake command benches |
+| benches/ | ngspice decks, the trim, biphasic, wake and model command benches, and the Icarus testbenches of the sequencer, the model bench and the records |
 | tools/ | Bench measurements, plots, the sequencer's flow script, the records and the datasheet tables |
-| tests/ | Own tests, known misses, planted fault patches |
+| tests/ | Own tests (Python, and the model's Icarus test), known misses, planted fault patches |
 | signoff/ | Configurations, locked limits, pending list, the crossings configuration |
-| doc/ | Design review, design notes, crossings, the stretch attempts |
+| doc/ | Datasheet, design review, design notes, records, crossings, the stretch attempts |
