@@ -50,7 +50,7 @@ channel: all layout plot-tools
 # datasheet plots, from bench runs made here (the channel and layout plots come with their own targets)
 plots: all layout plot-tools channel layout-plot
 	signoff sim signoff/stim.toml linearity --corner tt,ss,ff,sf,fs
-	signoff sim signoff/stim.toml wake --corner tt
+	signoff sim signoff/stim.toml wake --corner tt --samples 0
 	signoff sim signoff/stim.toml cmfb_loop --corner ss
 	$(PYTHON) tools/plot_datasheet.py build/signoff doc
 

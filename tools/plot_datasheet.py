@@ -32,7 +32,7 @@ def transfer(runs, target):
         upper.plot(vin, current * 1e3, label=corner, linewidth=1)
         lower.plot(vin, 100 * (current - (slope * vin + offset)) / measure.FULL_SCALE_A, label=corner, linewidth=1)
     upper.set_ylabel("electrode current (mA)")
-    upper.set_title(f"transfer, linearity bench, {SOURCE}")
+    upper.set_title(f"transfer, linearity bench, {SOURCE}", fontsize=9)
     lower.set_ylabel("from best-fit line (% of 2 mA)")
     lower.set_xlabel("VIN - VMID (V)")
     for axis in (upper, lower):
@@ -48,7 +48,7 @@ def wake(runs, target):
                                           gridspec_kw={"height_ratios": [3, 1]})
     upper.plot(t * 1e6, current * 1e3, linewidth=1)
     upper.set_ylabel("electrode current (mA)")
-    upper.set_title(f"wake, sleep and wake, wake bench, tt, {SOURCE}")
+    upper.set_title(f"wake, sleep and wake, wake bench, tt, {SOURCE}", fontsize=9)
     lower.plot(t * 1e6, wake_pin, label="WAKE (V)", linewidth=1)
     lower.plot(t * 1e6, gate, label="short switch gate (V)", linewidth=1)
     lower.set_xlabel("time (us)")
@@ -68,7 +68,7 @@ def cm_loop(runs, target):
         upper.semilogx(freq, 20 * np.log10(np.abs(gain)), label=label, linewidth=1)
         lower.semilogx(freq, np.degrees(np.unwrap(np.angle(gain))), label=label, linewidth=1)
     upper.set_ylabel("loop gain (dB)")
-    upper.set_title(f"CM loop gain, cmfb_loop bench, ss, {SOURCE}")
+    upper.set_title(f"CM loop gain, cmfb_loop bench, ss, {SOURCE}", fontsize=9)
     lower.set_ylabel("phase (deg)")
     lower.set_xlabel("frequency (Hz)")
     for axis in (upper, lower):
