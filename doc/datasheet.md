@@ -86,11 +86,11 @@ The residue to expect is at most half a step, about 1.4 µA, plus the DAC's own 
 
 | Event | Timing at 1 MHz |
 |---|---|
-| WAKE rises | PD falls on the third rising CLK edge after it |
+| WAKE rises | PD falls on the third rising CLK edge after it (2 to 3 µs) |
 | PD falls | SHORT stays closed for 10 cycles, then READY rises |
-| SHORT_REQ falls after READY | SHORT opens 2 to 3 cycles later |
-| SHORT_REQ rises | SHORT closes 2 to 3 cycles later |
-| WAKE falls | SHORT closes and READY falls 2 to 3 cycles later, and PD rises one cycle after that |
+| SHORT_REQ falls after READY | SHORT opens on the third rising CLK edge after it |
+| SHORT_REQ rises | SHORT closes on the third rising CLK edge after it |
+| WAKE falls | SHORT closes and READY falls on the third rising CLK edge after it, and PD rises on the next edge |
 
 SHORT_REQ must fall at least 5 µs before the first edge of a pair and stay low until its last edge, the gap included. That is 3 cycles of synchroniser and register plus 2 µs of release settling, and sequencer_bench shows a least lead of 4.999 µs with the model released in 2 µs (RTL and model in Icarus). The transistors release faster, to within 1 % in 0.30 to 0.43 µs (model bench, five corners). A request that is already low when READY rises does not open the short. It must rise and fall again.
 
