@@ -17,7 +17,7 @@ CORNERS = ["tt", "ss", "ff", "sf", "fs"]
 MODEL_FIGURES = ("transfer_ma_per_v", "offset_ua", "trim_step_ua", "settle_us", "error_pct")
 
 # where each row's figure comes from, by the bench that prints it
-SOURCES = {"model": "model against extracted core", "sequencer_bench": "RTL and model in Icarus",
+SOURCES = {"core": "extracted core alone", "model": "model against extracted core", "sequencer_bench": "RTL and model in Icarus",
            "sequencer_flow": "routed layout"}
 DEFAULT_SOURCE = "extracted core, other leaves schematic"
 

@@ -51,9 +51,38 @@ The five corners that every figure is taken at are tt (5.0 V, 27 °C), ss (4.5 V
 
 ## Electrical characteristics
 
-Worst figure at each corner from the whole sign-off run named in the README. Rows with mismatch give the worst of their ten samples at that corner. A dash means the row is judged at other corners only.
+Worst figure at each corner from the CI run of .ci/run on a clean clone (`signoff run` of signoff/stim.toml and signoff/stim_core.toml, both SIGNOFF PASS). Rows with mismatch give the worst of their ten samples at that corner. A dash means the row is judged at other corners only. The last column says what was simulated.
 
 <!-- GENERATED ELECTRICAL: tools/datasheet.py writes this table from a whole signoff run -->
+| Row | Limit | Unit | tt | ss | ff | sf | fs | From |
+|---|---|---|---|---|---|---|---|---|
+| Nonlinearity over a ±2 mA differential sweep, from the best-fit line, in % of 2 mA, on the extracted core | ≤ 1.5 | % | 0.4453 | 0.4055 | 0.6405 | 0.6041 | 0.4419 | extracted core, other leaves schematic |
+| Nonlinearity over a ±2 mA differential sweep, stretch goal, on the extracted core | ≤ 0.75 | % | 0.4453 | 0.4055 | 0.6405 | 0.6041 | 0.4419 | extracted core, other leaves schematic |
+| Differential output offset after trim, every corner and mismatch sample | ≤ 5 | uA | 1.274 | 1.175 | 1.33 | 1.303 | 1.343 | extracted core, other leaves schematic |
+| Differential output offset before trim, reported as its spread | reported | uA | 20.41 | 16.48 | 23.53 | 15.17 | 26.66 | extracted core, other leaves schematic |
+| Net charge of a 2 mA, 100 us biphasic pair after trim, in % of one phase's charge | ≤ 1 | % | 0.1017 | 0.1022 | 0.09495 | 0.1227 | 0.09493 | extracted core, other leaves schematic |
+| Wake-up from power-down to within 1% of final current | ≤ 20 | us | 15.63 | 15.72 | 15.59 | 15.62 | 15.67 | extracted core, other leaves schematic |
+| Largest electrode current glitch during wake-up and sleep | ≤ 20 | uA | 2.894 | 3.304 | 2.224 | 2.025 | 3.695 | extracted core, other leaves schematic |
+| Power-down supply current | ≤ 2 | uA | – | – | 0.03822 | – | – | extracted core, other leaves schematic |
+| Quiescent supply current at zero input | ≤ 4 | mA | 3.691 | – | – | – | – | extracted core, other leaves schematic |
+| CMFB phase margin with the electrode attached | ≥ 50 | deg | – | 69.34 | – | – | – | extracted core, other leaves schematic |
+| Whole channel wakes, delivers a ±2 mA biphasic pair and sleeps: phase amplitude error at typical | ≤ 5 | % | 0.2837 | – | – | – | – | extracted core, other leaves schematic |
+| Whole channel wakes, delivers a ±2 mA biphasic pair and sleeps: phase amplitude error | ≤ 15 | % | 0.2837 | 4.504 | 6.982 | 1.78 | 1.384 | extracted core, other leaves schematic |
+| CM loop phase margin at zero and full-scale drive, electrode attached | ≥ 45 | deg | 59.68 | 69.34 | 58.49 | 59.65 | 59.62 | extracted core, other leaves schematic |
+| Phase margin of both op-amp loops at zero and full-scale drive | ≥ 45 | deg | 82.16 | 83.27 | 77.23 | 77.84 | 83.25 | extracted core, other leaves schematic |
+| Real-number model against the transistors, output current at half scale | ≤ 2 | % | 0.4715 | 0.4388 | 0.6319 | 0.6211 | 0.4639 | model against extracted core |
+| Self-checking sequencer bench failures | ≤ 0 |  | 0 | – | – | – | – | RTL and model in Icarus |
+| Sequencer outputs unknown after reset | ≤ 0 |  | 0 | – | – | – | – | RTL and model in Icarus |
+| Worst setup slack of the routed sequencer, slow and fast corners, 5% derate | ≥ 0 | ns | 797.2 | – | – | – | – | routed layout |
+| Worst hold slack of the routed sequencer, slow and fast corners, 5% derate | ≥ 0 | ns | 0.1581 | – | – | – | – | routed layout |
+| Violations left after detailed routing of the sequencer | ≤ 0 |  | 0 | – | – | – | – | routed layout |
+| Electrode current at VIN - VMID = +-1 V, the lesser of the two | ≥ 2 | mA | 2.455 | 2.293 | 2.273 | 2.162 | 2.579 | extracted core, other leaves schematic |
+| Least Vds - Vdsat over the output and cascode devices at +-2 mA with the opposing source | ≥ 0.1 | V | 0.2406 | 0.2263 | 0.2641 | 0.1623 | 0.2336 | extracted core, other leaves schematic |
+| Electrode current with VIN at VDD or VSS, the larger of the two | ≤ 3 | mA | 2.823 | 2.538 | 2.809 | 2.727 | 2.9 | extracted core, other leaves schematic |
+| Output common mode at zero drive, distance from VMID | ≤ 20 | mV | 5.934 | 9.645 | 1.566 | 14.25 | 8.276 | extracted core, other leaves schematic |
+| Largest electrode glitch during wake-up, sleep and a zero-drive release, over mismatch | ≤ 20 | uA | 9.85 | 7.861 | 7.758 | 6.338 | 13.48 | extracted core, other leaves schematic |
+| Largest error of VP and VN from ideal over VIN = VMID ± 1 V | ≤ 2 | mV | 0.5049 | 0.391 | 0.7956 | 0.7227 | 0.4253 | extracted core, other leaves schematic |
+| Nonlinearity of the drawn transconductor and CMFB core alone over a ±2 mA differential sweep, from the best-fit line, in % of 2 mA | ≤ 1.5 | % | 0.4529 | 0.4739 | 0.6647 | 0.6029 | 0.4584 | extracted core alone |
 <!-- END ELECTRICAL -->
 
 ## Transfer
@@ -61,6 +90,13 @@ Worst figure at each corner from the whole sign-off run named in the README. Row
 The output current is set by the output pairs' square-law currents, which subtract, so the transfer follows √K of the output devices and falls with temperature as their mobility does. The benches that are stated at 2 mA scale VIN as 0.80 V × (T / 300.15 K)^0.9, which reaches 0.94 V at 85 °C. The model bench measures the transfer at each corner as the best-fit slope of a ±2 mA sweep at trim code 0, and the table below is what it gives the model.
 
 <!-- GENERATED TRANSFER: tools/datasheet.py writes this table from a whole signoff run -->
+| Corner | Transfer (mA/V) | Offset at code 0 (µA) | Trim step at the electrode (µA) | Release settling (µs) | Model error at half scale (%) |
+|---|---|---|---|---|---|
+| tt | 2.514 | -8.6e-06 | 2.7 | 0.341 | 0.47 |
+| ss | 2.608 | -7.8e-06 | 2.64 | 0.43 | 0.44 |
+| ff | 2.291 | -1.1e-05 | 2.77 | 0.305 | 0.63 |
+| sf | 2.179 | -8.9e-06 | 2.63 | 0.298 | 0.62 |
+| fs | 2.767 | -9.5e-06 | 2.79 | 0.332 | 0.46 |
 <!-- END TRANSFER -->
 
 The transfer is not trimmed. A system that needs a fixed current per volt calibrates it at its own temperature.
