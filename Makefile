@@ -33,7 +33,7 @@ build/xschem/%.spice: xschem/%.sch
 
 # own tests of the measurements, the sequencer and the channel
 unit-test:
-	$(PYTHON) -m unittest tests.test_measure tests.test_model tests.test_records tests.test_datasheet tests.test_sequencer -v
+	$(PYTHON) -m unittest tests.test_measure tests.test_model tests.test_records tests.test_datasheet tests.test_sequencer tests.test_crossing -v
 
 channel-test: all layout
 	$(PYTHON) -m unittest tests.test_channel -v
