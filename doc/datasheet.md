@@ -47,7 +47,7 @@ Every figure below names the run that made it. Runs of the channel simulate stim
 | VIN − VMID, linear range | −1 | | 1 | V |
 | Electrode | | 1 kΩ in series with 1 µF, 100 pF from each lead to VSS | | |
 
-The five corners that every figure is taken at are tt (5.0 V, 27 °C), ss (4.5 V, 0 °C), ff (5.5 V, 85 °C), sf (4.5 V, 85 °C) and fs (5.5 V, 0 °C), with the passives at their typical, high or low corner as the architecture's corner table gives.
+The five corners that every figure is taken at are tt (5.0 V, 27 °C), ss (4.5 V, 0 °C), ff (5.5 V, 85 °C), sf (4.5 V, 85 °C) and fs (5.5 V, 0 °C), with the passives (res_high_po and MIM) at their typical corner at tt, high at ss and fs, and low at ff and sf.
 
 ## Electrical characteristics
 

@@ -69,7 +69,7 @@ We split the slack by corner in a separate OpenSTA session on the same 6_final.o
 
 The worst hold path is reg to reg, from request_sync[0] to request_sync[1] at the fast corner. The same run gives 16 flops and 94 standard cells (30 taps, 4 clock buffers and 9 repair buffers among them) in a 2432 um2 core at 33% utilisation. There are no slew, capacitance or antenna violations. The run takes about 70 s.
 
-The platform's KLayout DRC deck (sky130hd.lydrc) was run once by hand on the GDS of a later `make flow` run (same three figures), through the flow's own `drc` target, and found 0 violations (6_drc_count.rpt). It is not part of the bench, whose violation count is the detailed router's own check.
+The platform's KLayout DRC deck (sky130hd.lydrc) was run once, outside the flow script, on the GDS of a later `make flow` run (same three figures), through the flow's own `drc` target, and found 0 violations (6_drc_count.rpt). It is not part of the bench, whose violation count is the detailed router's own check.
 
 What was not run:
 

@@ -63,7 +63,7 @@ The lead case applies the drive before release because the model filters every c
 
 In the tt transient the PD output swings 10 to 90 % in 0.19 ns falling and 0.41 ns rising into 50 fF.
 
-We also ran the bench on six hand-made slips of the RTL outside the project (a hold one cycle short, PD on the SHORT edge at sleep, SHORT opening on a low request level, a hold that ignores WAKE, a third synchroniser flop, READY left out of the reset). Each gave failures between 2 and 15, and the last also unknown_outputs = 1.
+We also ran the bench on six slips of the RTL, each a patched copy outside the project (a hold one cycle short, PD on the SHORT edge at sleep, SHORT opening on a low request level, a hold that ignores WAKE, a third synchroniser flop, READY left out of the reset). Each gave failures between 2 and 15, and the last also unknown_outputs = 1.
 
 ## Co-simulation harness
 
