@@ -5,6 +5,8 @@ Run by the sign-off tool as a command bench, once per corner and mismatch
 sample; the models come from $SIGNOFF_HEADER and the cells from
 $SIGNOFF_NETLIST. Prints offset_ua and untrimmed_ua.
 """
+import math
+import numbers
 import os
 import re
 import subprocess
@@ -61,6 +63,35 @@ def trim_levels(code, sign, dvdd):
     return [dvdd if bit else 0.0 for bit in bits]
 
 
+def checked_op(label, expression):
+    """Control lines of one operating point that print `label value` only if it ran.
+
+    ngspice keeps the last plot's vectors when an analysis fails, so every plot
+    is dropped first: a failed op then leaves nothing to print, and the label
+    comes out as failed.
+    """
+    return ["destroy all", "op", f"if length({expression}) = 1", f"  echo \"{label} $&{expression}\"",
+            "else", f"  echo \"{label} failed\"", "end"]
+
+
+def parse_offsets(name, text, count):
+    """Offsets (A) printed as `offset INDEX VALUE`, one for each index below count."""
+    found = {}
+    for index, value in re.findall(r"^offset (\d+) (\S+)$", text, re.M):
+        if index in found:
+            raise BenchError(f"{name}: offset {index} was printed twice")
+        found[index] = value
+    try:
+        values = [float(found[str(index)]) for index in range(count)]
+    except KeyError as missing:
+        raise BenchError(f"{name}: offset {missing.args[0]} was not printed") from None
+    except ValueError:
+        raise BenchError(f"{name}: an operating point failed or printed a garbled offset") from None
+    if len(found) != count or not all(math.isfinite(value) for value in values):
+        raise BenchError(f"{name}: offsets do not match the {count} codes")
+    return values
+
+
 def offsets(env, name, codes):
     """Electrode current at zero input for each (code, sign), in one ngspice session."""
     dvdd = float(env["DVDD"])
@@ -76,18 +107,19 @@ def offsets(env, name, codes):
     for index, (code, sign) in enumerate(codes):
         for pin, level in zip(pins, trim_levels(code, sign, dvdd)):
             lines.append(f"alter v{pin} dc = {level}")
-        lines.append("op")
-        lines.append(f"echo \"offset {index} $&i(v.xload.vmeter)\"")
+        lines += checked_op(f"offset {index}", "i(v.xload.vmeter)")
     lines += [".endc", ".end", ""]
-    found = dict(re.findall(r"^offset (\d+) (\S+)$", run(env, name, "\n".join(lines)), re.M))
-    try:
-        return [float(found[str(index)]) for index in range(len(codes))]
-    except (KeyError, ValueError):
-        raise BenchError(f"{name}: an offset was not printed") from None
+    return parse_offsets(name, run(env, name, "\n".join(lines)), len(codes))
+
+
+def finite(value):
+    return isinstance(value, numbers.Real) and not isinstance(value, bool) and math.isfinite(value)
 
 
 def choose(untrimmed, plus, minus):
     """Sign and a first code from the currents at code 0 and at full code of each sign."""
+    if not all(finite(value) for value in (untrimmed, plus, minus)):
+        raise BenchError(f"trim range {untrimmed!r}, {plus!r}, {minus!r} is not three finite currents")
     steps = {1: (plus - untrimmed) / CODE_MAX, 0: (minus - untrimmed) / CODE_MAX}
     for sign, step in steps.items():
         if step * untrimmed < 0:
@@ -107,6 +139,8 @@ def search_from(env, untrimmed, plus, minus):
     sign, code = choose(untrimmed, plus, minus)
     candidates = sorted({max(0, min(CODE_MAX, code + k)) for k in (-1, 0, 1)})
     left = offsets(env, "trim_search", [(c, sign) for c in candidates])
+    if len(left) != len(candidates) or not all(finite(value) for value in left):
+        raise BenchError(f"trim_search: {left!r} are not {len(candidates)} finite offsets")
     best = min(range(len(candidates)), key=lambda k: abs(left[k]))
     return candidates[best], sign, left[best]
 
