@@ -1,10 +1,20 @@
-drive_error: error of both op-amps from ideal over VIN = VMID +- 1 V
+drive_error: error of both op-amps from ideal over VIN = VMID +- 1 V, on the drive alone
 .include benches/fixture.inc
 .include spice/stim_drive.spice
-.include spice/stim_channel.spice
 
 Xsupplies vdd dvdd vsup supplies
-Xbias vsup ibias ibias_source
+Xibias vsup ibias ibias_source
+
+* BIAS AND VMID
+* stim_bias feeds the op-amps and sets VMID; its other copies go to their loads.
+Rpd pd 0 100
+Xbias vdd 0 dvdd ibias pd vmid pdh pdbh ibgm ibcm iba1 iba2 ibtrim stim_bias
+Xbias_loads ibgm ibcm spare1 spare2 ibtrim 0 bias_loads
+Cw_vmid vmid 0 150f
+Cw_pdh pdh 0 200f
+Cw_pdbh pdbh 0 200f
+Cw_iba1 iba1 0 30f
+Cw_iba2 iba2 0 30f
 
 * INPUT
 * VIN is referred to VMID through 1 k; the sweep stops at the accepted range.
@@ -12,30 +22,23 @@ Vsweep sweep 0 0
 Bvin vin_src 0 V = v(vmid) + v(sweep)
 Rvin vin_src vin 1k
 
-* CONTROL PINS, AWAKE AND OPEN
-Rpd pd 0 100
-Rshort short 0 100
-Rtrim trim 0 100
-
-Xdut vdd 0 dvdd ibias vin vmid outp outn pd short trim trim trim trim trim trim stim_channel
-Xload outp outn electrode_sweep
+* DRIVE AND ITS LOAD
+* Both drive nodes carry stim_gm's strings, whose bias ends sit where the
+* replica loops hold them.
+Xdrive vdd 0 vin vmid vp vn iba1 iba2 pdh pdbh stim_drive
+Xload_vp vp gnr gpr vbn cmc vbpr xn xp vdd 0 attenuator_load
+Xload_vn vn gnr gpr vbn cmc vbpr xn xp vdd 0 attenuator_load
+Xlevels vmid vbn cmc vbpr vdd 0 replica_levels
+Xstacks xn xp vdd 0 stack_levels
 
 .control
-save vin vmid xdut.vp xdut.xcore.vn
+save vin vmid vp vn
 dc vsweep -1 1 0.02
 
-* ERROR AT THE PINS
-* Ideal VP is VIN at the pin, ideal VN is its mirror about VMID.
-let a1_error = abs(v(xdut.vp) - v(vin))
-let a2_error = abs(v(xdut.xcore.vn) - (2 * v(vmid) - v(vin)))
-let worst = 1e3 * max(vecmax(a1_error), vecmax(a2_error))
-
-* A sweep that stops early leaves short vectors, so the figure is printed only for the whole range.
-let points = length(a1_error)
-if points = 101
-  echo "error_mv = $&worst"
-else
-  echo "drive_error: the sweep stopped after $&points points"
+* A sweep that stops early leaves short vectors, so the table is written only
+* for the whole range.
+if length(vp) = 101
+  wrdata drive.txt v(vin) v(vmid) v(vp) v(vn)
 end
 .endc
 .end
