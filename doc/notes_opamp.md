@@ -16,21 +16,25 @@ The two op-amps take 0.38 mA, against 0.30 mA in the channel budget. The quiesce
 
 ## Results
 
-Schematic runs with `signoff sim signoff/stim.toml BENCH --corner C` on the 160 uA sink. drive_error sweeps VIN - VMID from -1 V to +1 V in the whole channel with the DC electrode and prints the largest of |VP - VIN| and |VN - (2 VMID - VIN)|. drive_loop prints the worst phase margin over A1 and A2 at zero and both full-scale drives.
+The op-amps are judged on stim_drive alone. The drive_error and opamp benches hold both op-amps, the two gain arms and stim_bias (which supplies IBA1, IBA2 and VMID), and load VP and VN with what stim_gm hangs on them: its eight attenuator strings, the gates of the output devices on the output taps, and the strings' bias ends at the levels that the replica loops set (each tap at the gate voltage of a kit replica device at 20 uA). drive_error sweeps VIN - VMID from -1 V to +1 V in 20 mV steps and prints the largest of |VP - VIN| and |VN - (2 VMID - VIN)|. opamp opens A1 at its inverting input and prints the least phase margin at VIN - VMID = -1, 0 and +1 V.
 
-| Corner | drive_error (mV) | drive_loop (deg) |
-|---|---|---|
-| tt | 0.53 | 82.1 |
-| ss | 0.41 | 83.4 |
-| ff | 0.86 | 76.8 |
-| sf | 0.77 | 77.6 |
-| fs | 0.45 | 83.2 |
+Runs of `signoff sim signoff/stim.toml BENCH --corner tt,ss,ff,sf,fs`, schematic:
 
-The limits are 2 mV for drive_error and 45 deg for drive_loop. The worst error is always A2 at +1 V and the worst margin A1 at negative drive, the two cases where the output pfet carries least. The same design gives 0.037 uA in power-down at ff, 2.75 mA quiescent at tt, and 0.77 % nonlinearity at tt with 2.50 mA at ±1 V (powerdown, quiescent and linearity benches, schematic).
+| Corner | drive_error, nominal (mV) | drive_error, 10 samples (mV) | opamp (deg) |
+|---|---|---|---|
+| tt | 0.506 | 2.17 to 5.81 | 81.9 |
+| ss | 0.391 | 2.15 to 5.81 | 86.4 |
+| ff | 0.799 | 2.32 to 5.79 | 76.5 |
+| sf | 0.725 | 2.25 to 5.83 | 77.3 |
+| fs | 0.426 | 2.13 to 5.77 | 87.1 |
 
-We checked that drive_error is not met by construction. With the sink halved to 80 uA by hand it read 150.6 mV at tt, and 0.53 mV again once the sink was restored.
+The limits are 2 mV for both drive_error rows and 45 deg for opamp, the margin that drive_stability asks of the op-amp loops in the channel. The worst error at nominal devices is always A2 at +1 V and the worst margin A1 at -1 V, the two cases where the output pfet carries least.
 
-With four mismatch samples (`--samples 4`) drive_error spreads from 2.07 to 6.26 mV at tt and from 2.29 to 6.71 mV at ff. The row is stated at nominal and this is not a miss of it. Reading the four ff samples one by one in the same deck run by hand, 1.8 to 5.5 mV of each figure is already there at zero drive, which is the op-amps' input offset (A2's counts twice on VN). It is a static offset of the channel and the trim search removes it with the rest. What grows with drive is at most 1.5 mV, which also holds the mismatch of A2's two gain resistors. We have not split the two.
+The drive alone replaced a deck that swept the whole channel with the DC electrode, which took about 200 s a corner. The old deck, run on the same schematics, read 0.505, 0.391, 0.796, 0.723 and 0.425 mV at tt, ss, ff, sf and fs. The drive alone reads up to 4 uV more at every corner, so its nominal row is at least as strong, and it takes about 5 s a run, which leaves room for the samples.
+
+Over mismatch drive_error_mismatch is missed at every corner, by up to 5.83 mV (sf, sample 9). In six samples at tt, run outside the sign-off tool with the same deck, A2 set the figure every time (2.17 to 5.41 mV) and A1 read 0.15 to 2.84 mV. Most of it is the op-amps' input offset, which A2 carries twice on VN. The trim search removes it from the electrode current along with the rest of the channel's offset, but the row judges VP and VN themselves.
+
+With the output sink drawn at its tail's size (the patch of the planted op-amp fault, applied to a scratch copy), drive_error reads 1121 mV at tt and opamp finds no loop gain above unity, which fails the bench. Neither figure is met by construction.
 
 ## Failures met
 
@@ -38,9 +42,9 @@ With four mismatch samples (`--samples 4`) drive_error spreads from 2.07 to 6.26
 - **Tail headroom at 0 C.** With W/L=16 mirror units the tail left saturation (Vds below Vdsat + 50 mV) at 1.00 V common mode at ss and 1.03 V at fs, which leaves little margin to the 1.05 V floor. We doubled the unit width (W=32 L=1), which lowered Vdsat by about 20 mV. The floor by that criterion is now 0.99 V at ss and 1.01 V at fs.
 - **Misleading floor scan.** A gain-against-common-mode scan done in follower connection also swept the output, so the falling gain at low input was really the output stage running out of sink current. The floor scan now holds OUT at half supply with a servo and reads the tail saturation margin and tail current directly. Note that the DC gain hardly falls as the tail leaves saturation, because the pair is in weak inversion and its gain does not depend on current, so gain is a poor floor indicator.
 - **res_high_po sheet resistance.** The kit models res_high_po at 325 Ohm per square (about +14 % at res high and -15 % at res low), not 2 kOhm per square, which is the xhigh_po value. A 10 kOhm unit at W=2.85 is therefore L=87 and a 40 kOhm load leg at W=5.73 is L=700.
-- **Output compressed at the bottom of the swing.** With the 110 uA sink the output pfet of A1 fell to 3.7 uA at ff with VIN = VMID - 1 V (12.6 uA at sf), and A2 did the same at +1 V (drive_error deck run by hand with a meter on the pfet drain, schematic). The error at ±1 V was 0.86, 0.61, 1.92, 1.35 and 0.68 mV at tt, ss, ff, sf and fs (drive_error, schematic), so ff met 2 mV by 0.08 mV, and beyond 1 V the pfet cut off (25 mV at 1.15 V and sf). The sink is now sixteen units, which leaves the pfet at least 60 uA and halves the worst error.
-- **Loop margin 45.5 deg at ff.** The same starved output pfet set it. At 4 uA its 1/gm is larger than the 1.5 kOhm zero resistor, so the compensation zero moves into the right half plane, and the output pole falls with gm. A 140 uA sink already gave 73 deg at ff in a drive_loop deck run by hand. With 160 uA the worst is 76.8 deg, and neither the zero resistor nor the Miller capacitor had to change.
-- **Scratch runs read 38.6 deg where the bench read 45.5 deg.** Decks run by hand outside the sign-off tool started ngspice without HSPICE compatibility, and the kit's models then gave other figures. Every run by hand now starts with `set ngbehavior=hsa` in its .spiceinit.
+- **Output compressed at the bottom of the swing.** With the 110 uA sink the output pfet of A1 fell to 3.7 uA at ff with VIN = VMID - 1 V (12.6 uA at sf), and A2 did the same at +1 V (a scratch drive_error deck with a meter on the pfet drain, schematic). The error at ±1 V was 0.86, 0.61, 1.92, 1.35 and 0.68 mV at tt, ss, ff, sf and fs (drive_error, schematic), so ff met 2 mV by 0.08 mV, and beyond 1 V the pfet cut off (25 mV at 1.15 V and sf). The sink is now sixteen units, which leaves the pfet at least 60 uA and halves the worst error.
+- **Loop margin 45.5 deg at ff.** The same starved output pfet set it. At 4 uA its 1/gm is larger than the 1.5 kOhm zero resistor, so the compensation zero moves into the right half plane, and the output pole falls with gm. A 140 uA sink already gave 73 deg at ff in a scratch drive_loop deck. With 160 uA the worst is 76.8 deg, and neither the zero resistor nor the Miller capacitor had to change.
+- **Scratch runs read 38.6 deg where the bench read 45.5 deg.** Scratch decks run outside the sign-off tool started ngspice without HSPICE compatibility, and the kit's models then gave other figures. Every scratch run now starts with `set ngbehavior=hsa` in its .spiceinit.
 
 ## Open problems
 

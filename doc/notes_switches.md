@@ -27,34 +27,24 @@ In power-down, PDH pulls IBN, the sink gate line and every cascode source to VSS
 - **Gate edges too fast.** With W=1 drivers, the transmission gate edges were 5 to 12 ns. We changed the drivers to W=0.5 with L=4 (pfet) and L=8 (nfet), which gives 13 to 48 ns.
 - **Switch oversized.** At first the switch measured 15 Ohm at sf, so we halved both devices. R_on is now 30 Ohm at sf.
 - **Worst R_on corner.** Among the five corners the worst is sf (30.2 Ohm). We also ran ss at 85 C, which is outside the corner list, and got 33.6 Ohm.
-- **Bench.** ngspice `meas ... val=` takes no brace expressions, so the bench scripts write the numbers in. The header `.option seed=1` wins over a second seed option, so each mismatch run uses a copy of the header with its own seed and `MC_MM_SWITCH=1`.
 
 ## Results
 
-The leaves were simulated from `build/xschem/NAME.spice` with the corner headers. Logic inputs were driven through 100 Ohm with 5 ns edges, and the SHH and SHBH loads were cap_mim_m3_1 (22 x 22 um).
+Each leaf is judged alone by its own bench, fed by its neighbours' levels through source resistance. Logic inputs come from DVDD through 100 Ohm. Both benches are plain decks with a Python measurement after them.
 
-stim_short, R_on at VMID (1 kOhm res_high_po from VMID + 0.1 V), leakage with the switch open and the leads at VMID +- 1.1 V, and transient (`short_ron_*.sp`, `short_leak_*.sp`, `short_tran_*.sp`):
+- short_switch holds four copies of stim_short, each with the gates of stim_gm's mute switches and the straps on SHH and SHBH. One is closed, with OUTP fed from VMID + 0.1 V through 1 kOhm and OUTN held at VMID, and gives the on-resistance at VMID. Two are open, with the leads at VMID + 1.1 V and VMID - 1.1 V each way round, and give the leakage, the largest lead current of the four. The last carries the electrode, with its leads held at VMID through 1 MOhm as the core's outputs hold them at zero drive. Its SHORT falls at 1 us, and the electrode current is integrated from then to the end of the record at 4 us. The bench fails unless the open copies' gates are off and the last one's gates switch.
+- trim_dac feeds stim_trim_dac from the IBTRIM copy of stim_bias and holds both leads at VMID. It steps every code of each sign in one ngspice session, so a mismatch sample keeps its draw. The DNL of each sign is read on the lead that it must sink from (OUTN for TRIM_SIGN = 1), from the end-point LSB, so a DAC steered to the wrong lead fails.
 
-| Corner | R_on (Ohm) | Leakage (pA) | Shifter delay, fall/rise (ns) | Gate edges 10-90 % (ns) | I(VDD) static (nA) |
+Runs of `signoff sim signoff/stim.toml BENCH --corner tt,ss,ff,sf,fs`, schematic. The rows are short_on_resistance (at most 50 Ohm at every corner) and trim_dac_dnl (within 0.5 LSB at every corner over 10 mismatch samples).
+
+| Corner | R_on (Ohm) | Leakage (pA) | Charge left (fC) | LSB, 10 samples (uA) | Worst DNL, 10 samples (LSB) |
 |---|---|---|---|---|---|
-| tt | 22.8 | 2.2 | 6.4 / 2.4 | 16 to 35 | 0.07 |
-| ss | 26.4 | 2.2 | 8.0 / 3.5 | 17 to 37 | 0.03 |
-| ff | 22.7 | 6.3 | 5.4 / 1.6 | 17 to 36 | 2.4 |
-| sf | 30.2 | 6.2 | 7.6 / 2.5 | 22 to 46 | 3.4 |
-| fs | 19.0 | 2.2 | 5.7 / 2.5 | 13 to 29 | 0.05 |
-| fs, DVDD 1.62 V | 19.0 | 2.2 | 6.5 / 3.1 | 13 to 29 | 0.05 |
-| ss at 85 C | 33.6 | 6.2 | 8.8 / 3.6 | 24 to 48 | 0.29 |
+| tt | 22.8 | 2.4 | -0.14 | 5.31 to 5.50 | 0.210 |
+| ss | 26.3 | 2.2 | 0.004 | 5.18 to 5.39 | 0.227 |
+| ff | 22.6 | 8.0 | 0.007 | 5.46 to 5.63 | 0.180 |
+| sf | 30.1 | 8.0 | 0.006 | 5.20 to 5.36 | 0.183 |
+| fs | 19.0 | 3.1 | 0.006 | 5.47 to 5.68 | 0.223 |
 
-SHH and SHBH have 4 to 6 ns edges into 1 pF. The level shifter still switches at DVDD = 1.0 V at fs and at ss (delay 26 ns and 79 ns). The charge left on the electrode after the switch opens is at most 1.1 pC (ss).
+The switch and its drive are symmetric, and both leads see the same source at zero drive, so the charge that the gates inject is common to both leads and almost none of it is left across the electrode. The earlier figure of 1.1 pC, like the shifter delays, gate edges, static supply currents and the DAC's output range and power-down figures that these notes once gave, came from decks that are not in the project, and none of them is repeated here.
 
-stim_trim_dac, 10 uA into IBN and the outputs held at VMID (`dac_codes_tt.sp`, `dac_full_*.sp`, `dac_range_*.sp`, `dac_powerdown_*.sp`):
-
-| Corner | Full scale (uA) | Change over 1.1 to 3.9 V (%) | Power-down I(VDD) (nA) | Power-down output (nA) |
-|---|---|---|---|---|
-| tt | 155.02 | 0.07 | 0.21 | 0.08 |
-| ss | 155.02 | 0.02 | 0.08 | 0.05 |
-| ff | 155.04 | 0.25 | 10.3 | 1.3 |
-| sf | 155.01 | 0.04 | 15.2 | 2.2 |
-| fs | 155.03 | 0.18 | 0.10 | 0.06 |
-
-At tt the LSB is 5.001 uA and the DNL of the 32 codes is within 0.0002 LSB, for both signs. With device mismatch on (four seeds at tt), the LSB ranges from 4.970 to 5.021 uA and the DNL from -0.056 to +0.069 LSB. The full scale tracks IBN exactly, so its spread over the corners will come from the bias block. A step of TRIM4 settles within 1 % in 6 ns but peaks at 146 uA (80 uA step), so the trim code should only change while the channel is idle.
+The LSB follows the IBTRIM copy. The bench's 10 uA source delivers 10.29 to 10.52 uA into the IBIAS pin, and stim_bias's copies run 4.2 to 8.2 % above the pin current (bias bench), so the LSB reads 5.18 to 5.68 uA in place of 5 uA. The DAC's full scale tracks IBN exactly, so this spread comes from the bias block.
