@@ -11,30 +11,44 @@ Xbias vsup ibias ibias_source
 Vrail rail 0 1
 Bvin vin_src 0 V = v(rail) * {vdd}
 Rvin vin_src vin 1k
-Bshape shape 0 V = 2 * v(rail) - 1
 
 * CONTROL PINS, AWAKE AND OPEN
 Rpd pd 0 100
 Rshort short 0 100
 Rtrim trim 0 100
 
+* ELECTRODE
+* The 1 uF is taken charged by a full-scale phase (0.2 V against the current)
+* and discharged, as at the start of a phase, which the limit must meet too.
+Vcharge charge 0 1
 Xdut vdd 0 dvdd ibias vin vmid outp outn pd short trim trim trim trim trim trim stim_channel
-Xload outp outn shape electrode_dc
+Xload outp outn charge electrode_dc
 
 .control
-op
-let at_vdd = 1e3 * abs(i(v.xload.vmeter))
-echo "vdd_ma = $&at_vdd"
-set first = "$&at_vdd"
-alter vrail dc = 0
-op
-let at_vss = 1e3 * abs(i(v.xload.vmeter))
-echo "vss_ma = $&at_vss"
-let at_vdd = $first
-let worst = at_vdd
-if at_vss > at_vdd
-  let worst = at_vss
+set worst = 0
+foreach rail 1 0
+  foreach charge 1 0
+    alter vrail dc = $rail
+    let level = $charge * (2 * $rail - 1)
+    alter vcharge dc = $&level
+    set before = $curplot
+    op
+    strcmp fresh $curplot $before
+    set ran = 0
+    if length(v(outp)) > 0
+      set ran = $fresh
+    end
+    if $ran = 0
+      echo "Error: the operating point with rail $rail and charge $charge did not run"
+      quit 1
+    end
+    let current = 1e3 * abs(i(v.xload.vmeter))
+    echo "# rail $rail, charge $charge: $&current mA, VIN $&v(vin) V"
+    if current > $worst
+      set worst = "$&current"
+    end
+  end
 end
-echo "worst_ma = $&worst"
+echo "worst_ma = $worst"
 .endc
 .end

@@ -1,0 +1,181 @@
+#!/usr/bin/env python3
+"""Net charge of a trimmed 2 mA, 100 us biphasic pair with PD and SHORT driven directly.
+
+The channel is awake from the start and SHORT opens 2 us ahead of the first
+edge, as under stim_seq at its slowest clock phase. Without the sequencer's
+clock the solver takes long steps in the flat phases. Prints net_charge_pct.
+"""
+import os
+import re
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tools"))
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure  # noqa: E402
+import trim  # noqa: E402
+
+FIRST = 3e-6
+WIDTH = 100e-6
+GAP = 20e-6
+LEAD = 2e-6
+SETTLE = 2e-6
+EDGE = 0.2e-6
+PINS = ["t0", "t1", "t2", "t3", "t4", "ts"]
+
+# Each op is checked before its current is used: a failed op leaves the last
+# plot in place or a new empty one.
+OP_CHECK = """set before = $curplot
+op
+strcmp fresh $curplot $before
+set ran = 0
+if length(v(outp)) > 0
+  set ran = $fresh
+end
+if $ran = 0
+  echo "Error: an operating point did not run"
+  quit 1
+end"""
+
+
+def with_bias(env):
+    """The environment with the row's IBIAS scale placed after the header's default.
+
+    $SIGNOFF_HEADER sets a row's parameters ahead of the [spice] include that
+    holds their defaults, so the default would win without this.
+    """
+    scale = os.environ.get("SIGNOFF_IBIAS_SCALE")
+    if scale is None:
+        return env
+    try:
+        value = float(scale)
+    except ValueError:
+        raise trim.BenchError(f"SIGNOFF_IBIAS_SCALE is not a number: {scale!r}") from None
+    path = os.path.join(env["DIR"], "header_ibias.spice")
+    with open(path, "w") as handle:
+        handle.write(f".include {env['HEADER']}\n.param ibias_scale = {value!r}\n")
+    return dict(env, HEADER=path)
+
+
+def trim_pins(env, code, sign):
+    dvdd = float(env["DVDD"])
+    lines = []
+    for pin, level in zip(PINS, trim.trim_levels(code, sign, dvdd)):
+        lines.append(f"V{pin} {pin}_src 0 {level}")
+        lines.append(f"R{pin} {pin}_src {pin} 100")
+    return lines
+
+
+def search_deck(env, code, sign):
+    """Deck that finds the inputs for +2 mA and -2 mA at the trim code, on operating points."""
+    lines = ["pair_inputs: inputs for +-2 mA at the trim code", trim.includes(env), trim.DUT,
+             "Xsupplies vdd dvdd vsup supplies", "Xbias vsup ibias ibias_source",
+             "Vdrive drive 0 0", "Bvin vin_src 0 V = v(vmid) + v(drive)", "Rvin vin_src vin 1k",
+             "Rpd pd 0 100", "Rshort short 0 100"] + trim_pins(env, code, sign)
+    lines += ["Xload outp outn electrode_sweep", ".control", OP_CHECK,
+              'set current_zero = "$&i(v.xload.vmeter)"',
+              "foreach target 2e-3 -2e-3",
+              "  set x_last = 0",
+              "  set i_last = $current_zero",
+              "  let x_new = ($target - ($i_last)) / 2.5e-3",
+              '  set x_next = "$&x_new"',
+              "  set settled = 0",
+              "  repeat 8",
+              "    if abs($x_next) > 2",
+              '      echo "Error: the search for $target A left VIN - VMID = +-2 V"',
+              "      quit 1",
+              "    end",
+              "    alter vdrive dc = $x_next"]
+    lines += ["    " + line for line in OP_CHECK.splitlines()]
+    lines += ["    let i_now = i(v.xload.vmeter)",
+              "    if abs(i_now - $target) < 1e-7",
+              "      set settled = 1",
+              "      break",
+              "    end",
+              "    let slope = (i_now - ($i_last)) / (($x_next) - ($x_last))",
+              "    let x_new = $x_next + ($target - i_now) / slope",
+              "    set x_last = $x_next",
+              '    set i_last = "$&i_now"',
+              '    set x_next = "$&x_new"',
+              "  end",
+              "  if $settled = 0",
+              '    echo "Error: no input gives $target A within 0.1 uA"',
+              "    quit 1",
+              "  end",
+              '  echo "input for $target A: $x_next"',
+              "end", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def parse_inputs(text):
+    """Inputs (V) for +2 mA and -2 mA from the search deck's output."""
+    found = dict(re.findall(r"^input for (\S+) A: (\S+)$", text, re.M))
+    try:
+        plus, minus = float(found["2e-3"]), float(found["-2e-3"])
+    except (KeyError, ValueError):
+        raise trim.BenchError("the search printed no input for +2 mA or -2 mA") from None
+    if not (plus > 0 > minus):
+        raise trim.BenchError(f"the inputs for +-2 mA have the wrong signs: {plus:g} V, {minus:g} V")
+    return plus, minus
+
+
+def pwl(points):
+    return "PWL(" + " ".join(f"{t:.9g} {v:.9g}" for t, v in points) + ")"
+
+
+def pair_deck(env, code, sign, plus, minus):
+    dvdd = float(env["DVDD"])
+    second = FIRST + WIDTH + GAP
+    stop = second + WIDTH + 2 * SETTLE
+    phase_one = pwl([(0, 0), (FIRST, 0), (FIRST + EDGE, plus), (FIRST + WIDTH, plus),
+                     (FIRST + WIDTH + EDGE, 0)])
+    phase_two = pwl([(0, 0), (second, 0), (second + EDGE, minus), (second + WIDTH, minus),
+                     (second + WIDTH + EDGE, 0)])
+    short = pwl([(0, dvdd), (FIRST - LEAD, dvdd), (FIRST - LEAD + 5e-9, 0)])
+    lines = ["pair: trimmed 2 mA pair, PD and SHORT from sources", trim.includes(env), trim.DUT,
+             "Xsupplies vdd dvdd vsup supplies", "Xbias vsup ibias ibias_source",
+             f"Vone one 0 {phase_one}", f"Vtwo two 0 {phase_two}",
+             "Bvin vin_src 0 V = v(vmid) + v(one) + v(two)", "Rvin vin_src vin 1k",
+             "Rpd pd 0 100", f"Vshort short_src 0 {short}", "Rshort short_src short 100"]
+    lines += trim_pins(env, code, sign)
+    lines += ["Xload outp outn electrode", ".control",
+              f"tran 20n {stop:.9g} 0 1u",
+              "set ran = 0",
+              "if length(time) > 0",
+              f"  if time[length(time) - 1] > {stop * (1 - 1e-6):.9g}",
+              "    set ran = 1",
+              "  end",
+              "end",
+              "if $ran = 0",
+              '  echo "Error: the transient did not run to its end"',
+              "  quit 1",
+              "end",
+              "let iel = i(v.xload.vmeter)", "wrdata pair.txt iel", ".endc", ".end", ""]
+    return "\n".join(lines), stop
+
+
+def main():
+    try:
+        env = with_bias(trim.environment())
+        untrimmed, code, sign, left = trim.search(env)
+        plus, minus = parse_inputs(trim.run(env, "pair_inputs", search_deck(env, code, sign)))
+        text, stop = pair_deck(env, code, sign, plus, minus)
+        path = os.path.join(env["DIR"], "pair.txt")
+        if os.path.exists(path):
+            os.remove(path)
+        trim.run(env, "pair", text)
+        t, i = measure.read_table(path, 1)
+        if t[-1] < stop * (1 - 1e-6):
+            raise trim.BenchError(f"pair.txt ends at {t[-1]:g} s, before {stop:g} s")
+        net, error, amplitudes = measure.biphasic(t, i, FIRST, WIDTH, GAP, settle=SETTLE)
+    except (trim.BenchError, measure.MeasureError) as error:
+        print(f"pair: {error}", file=sys.stderr)
+        return 1
+    print(f"# trim code {code}, sign {sign}, offset left {left * 1e6:.3f} uA")
+    print(f"# inputs {plus:.6f} V and {minus:.6f} V")
+    print(f"# phase currents {amplitudes[0] * 1e3:.4f} mA, {amplitudes[1] * 1e3:.4f} mA")
+    print(f"net_charge_pct = {net:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
