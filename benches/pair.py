@@ -3,7 +3,10 @@
 
 The channel is awake from the start and SHORT opens 2 us ahead of the first
 edge, as under stim_seq at its slowest clock phase. Without the sequencer's
-clock the solver takes long steps in the flat phases. Prints net_charge_pct.
+clock the solver takes long steps in the flat phases. Both phases are driven
+by the same input about VMID, the larger of those that give +2 mA and -2 mA,
+so that neither phase is below 2 mA and the asymmetry of the channel stays in
+the figure. Prints net_charge_pct.
 """
 import os
 import re
@@ -122,13 +125,13 @@ def pwl(points):
     return "PWL(" + " ".join(f"{t:.9g} {v:.9g}" for t, v in points) + ")"
 
 
-def pair_deck(env, code, sign, plus, minus):
+def pair_deck(env, code, sign, amplitude):
     dvdd = float(env["DVDD"])
     second = FIRST + WIDTH + GAP
     stop = second + WIDTH + 2 * SETTLE
-    phase_one = pwl([(0, 0), (FIRST, 0), (FIRST + EDGE, plus), (FIRST + WIDTH, plus),
+    phase_one = pwl([(0, 0), (FIRST, 0), (FIRST + EDGE, amplitude), (FIRST + WIDTH, amplitude),
                      (FIRST + WIDTH + EDGE, 0)])
-    phase_two = pwl([(0, 0), (second, 0), (second + EDGE, minus), (second + WIDTH, minus),
+    phase_two = pwl([(0, 0), (second, 0), (second + EDGE, -amplitude), (second + WIDTH, -amplitude),
                      (second + WIDTH + EDGE, 0)])
     short = pwl([(0, dvdd), (FIRST - LEAD, dvdd), (FIRST - LEAD + 5e-9, 0)])
     lines = ["pair: trimmed 2 mA pair, PD and SHORT from sources", trim.includes(env), trim.DUT,
@@ -158,7 +161,8 @@ def main():
         env = with_bias(trim.environment())
         untrimmed, code, sign, left = trim.search(env)
         plus, minus = parse_inputs(trim.run(env, "pair_inputs", search_deck(env, code, sign)))
-        text, stop = pair_deck(env, code, sign, plus, minus)
+        amplitude = max(plus, -minus)
+        text, stop = pair_deck(env, code, sign, amplitude)
         path = os.path.join(env["DIR"], "pair.txt")
         if os.path.exists(path):
             os.remove(path)
@@ -171,7 +175,7 @@ def main():
         print(f"pair: {error}", file=sys.stderr)
         return 1
     print(f"# trim code {code}, sign {sign}, offset left {left * 1e6:.3f} uA")
-    print(f"# inputs {plus:.6f} V and {minus:.6f} V")
+    print(f"# inputs for +-2 mA {plus:.6f} V and {minus:.6f} V, pair driven at +-{amplitude:.6f} V")
     print(f"# phase currents {amplitudes[0] * 1e3:.4f} mA, {amplitudes[1] * 1e3:.4f} mA")
     print(f"net_charge_pct = {net:.6g}")
     return 0
