@@ -121,6 +121,11 @@ def parse_inputs(text):
     return plus, minus
 
 
+def drive_amplitude(plus, minus):
+    """One input for both phases: the larger of those for +2 mA and -2 mA (V)."""
+    return max(plus, -minus)
+
+
 def pwl(points):
     return "PWL(" + " ".join(f"{t:.9g} {v:.9g}" for t, v in points) + ")"
 
@@ -161,7 +166,7 @@ def main():
         env = with_bias(trim.environment())
         untrimmed, code, sign, left = trim.search(env)
         plus, minus = parse_inputs(trim.run(env, "pair_inputs", search_deck(env, code, sign)))
-        amplitude = max(plus, -minus)
+        amplitude = drive_amplitude(plus, minus)
         text, stop = pair_deck(env, code, sign, amplitude)
         path = os.path.join(env["DIR"], "pair.txt")
         if os.path.exists(path):
