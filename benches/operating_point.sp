@@ -75,8 +75,8 @@ Xp_mpcn d_mpcn g_mpcn s_mpcn vdd_probe sky130_fd_pr__pfet_g5v0d10v5 W=780 L=0.5 
 Evdd_probe vdd_probe 0 vdd 0 1
 
 .control
-* Every analysis is checked before its vectors are used: a failed op or dc
-* leaves either the previous plot in place or a new one that is empty.
+* Every op is checked before its vectors are used, because a failed op leaves
+* either the previous plot in place or a new one that is empty.
 
 * COMMON MODE AT ZERO DRIVE
 set before = $curplot
@@ -96,18 +96,28 @@ echo "cm_error_mv = $&cm_error"
 let i_zero = i(v.xload.vmeter)
 set current_zero = "$&i_zero"
 
-* INPUTS FOR +-2 MA
-* Secant steps on operating points, from the zero-drive point and a first
-* slope of 2.5 mA/V, bring each current within 0.1 uA.
-foreach target 2e-3 -2e-3
-  set x_last = 0
-  set i_last = $current_zero
-  let x_new = ($target - ($i_last)) / 2.5e-3
-  set x_next = "$&x_new"
+* HEADROOM
+* Full scale is the inputs for +2 mA and -2 mA, found by secant steps on
+* operating points from the zero-drive point and a first slope of 2.5 mA/V,
+* each within 0.1 uA. The range is VIN - VMID = +-1 V. A point below 0.5 in
+* magnitude is a current to find, any other an input to apply.
+set least_full_scale = 10
+set least_range = 10
+foreach point 2e-3 -2e-3 1 -1
+  if abs($point) < 0.5
+    set x_last = 0
+    set i_last = $current_zero
+    let x_new = ($point - ($i_last)) / 2.5e-3
+    set x_next = "$&x_new"
+    set steps = 8
+  else
+    set x_next = $point
+    set steps = 1
+  end
   set settled = 0
   repeat 8
     if abs($x_next) > 2
-      echo "Error: the search for $target A left VIN - VMID = +-2 V"
+      echo "Error: the search for $point A left VIN - VMID = +-2 V"
       quit 1
     end
     set before = $curplot
@@ -119,67 +129,64 @@ foreach target 2e-3 -2e-3
       set ran = $fresh
     end
     if $ran = 0
-      echo "Error: an operating point of the input search did not run"
+      echo "Error: the operating point at $x_next V did not run"
       quit 1
     end
     let i_now = i(v.xload.vmeter)
-    echo "#   search: $x_next V gives $&i_now A"
-    if abs(i_now - $target) < 1e-7
+    echo "# $x_next V gives $&i_now A"
+    if $steps = 1
+      set settled = 1
+      break
+    end
+    if abs(i_now - $point) < 1e-7
       set settled = 1
       break
     end
     let slope = (i_now - ($i_last)) / (($x_next) - ($x_last))
-    let x_new = $x_next + ($target - i_now) / slope
+    let x_new = $x_next + ($point - i_now) / slope
     set x_last = $x_next
     set i_last = "$&i_now"
     set x_next = "$&x_new"
   end
   if $settled = 0
-    echo "Error: no input gives $target A within 0.1 uA"
+    echo "Error: no input gives $point A within 0.1 uA"
     quit 1
   end
-  if $target > 0
-    set input_plus = $x_next
-  else
-    set input_minus = $x_next
-  end
-end
-echo "# inputs for +-2 mA: $input_plus V, $input_minus V"
 
-* HEADROOM
-* Full scale is the two inputs found above; the range is VIN - VMID = +-1 V.
-set least_full_scale = 10
-set least_range = 10
-foreach input $input_plus $input_minus 1 -1
-  set before = $curplot
-  alter vdrive dc = $input
-  op
-  strcmp fresh $curplot $before
-  set ran = 0
-  if length(v(outp)) > 0
-    set ran = $fresh
-  end
-  if $ran = 0
-    echo "Error: the operating point at $input V did not run"
-    quit 1
-  end
-  echo "# input $input V: electrode $&i(v.xload.vmeter) A"
   let least = 10
   foreach device mnp mnn mncp mncn
+    unlet margin
     let margin = abs(@m.xp_{$device}.msky130_fd_pr__nfet_g5v0d10v5[vds]) - @m.xp_{$device}.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+    set read = 0
+    if length(margin) > 0
+      set read = 1
+    end
+    if $read = 0
+      echo "Error: the probe of $device was not read"
+      quit 1
+    end
     echo "#   $device $&margin V"
     if margin < least
       let least = margin
     end
   end
   foreach device mpp mpn mpcp mpcn
+    unlet margin
     let margin = abs(@m.xp_{$device}.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xp_{$device}.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+    set read = 0
+    if length(margin) > 0
+      set read = 1
+    end
+    if $read = 0
+      echo "Error: the probe of $device was not read"
+      quit 1
+    end
     echo "#   $device $&margin V"
     if margin < least
       let least = margin
     end
   end
-  if abs($input) = 1
+  if $steps = 1
     if least < $least_range
       set least_range = "$&least"
     end

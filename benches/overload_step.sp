@@ -61,13 +61,9 @@ foreach rail 1 0
   let peak_ma = 1e3 * peak
   let tail_ma = 1e3 * tail_high
   echo "# rail $rail: peak $&peak_ma mA, up to $&tail_ma mA over the last 0.5 us"
-  * The peak must lie inside the run, so the last half microsecond has to sit
-  * below it and be settled within 2%.
-  if tail_high >= peak
-    echo "Error: the step to rail $rail was still rising at the end of the run"
-    quit 1
-  end
-  if tail_high - tail_low > 0.02 * tail_low
+  * The run must hold the peak, so the current has to be settled within 0.5%
+  * over its last half microsecond.
+  if tail_high - tail_low > 0.005 * tail_low
     echo "Error: the step to rail $rail had not settled by the end of the run"
     quit 1
   end
