@@ -1,13 +1,4 @@
 #!/usr/bin/env python3
-"""Net charge of a trimmed 2 mA, 100 us biphasic pair with PD and SHORT driven directly.
-
-The channel is awake from the start and SHORT opens 2 us ahead of the first
-edge, as under stim_seq at its slowest clock phase. Without the sequencer's
-clock the solver takes long steps in the flat phases. Both phases are driven
-by the same input about VMID, the larger of those that give +2 mA and -2 mA,
-so that neither phase is below 2 mA and the asymmetry of the channel stays in
-the figure. Prints net_charge_pct.
-"""
 import os
 import re
 import sys
@@ -17,6 +8,9 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 import trim  # noqa: E402
 
+# The channel is awake from the start, and SHORT opens 2 us ahead of the first
+# edge, as it does under stim_seq at its slowest clock phase. Without the
+# sequencer's clock the solver takes long steps in the flat phases.
 FIRST = 3e-6
 WIDTH = 100e-6
 GAP = 20e-6
@@ -122,7 +116,11 @@ def parse_inputs(text):
 
 
 def drive_amplitude(plus, minus):
-    """One input for both phases: the larger of those for +2 mA and -2 mA (V)."""
+    """One input for both phases: the larger of those for +2 mA and -2 mA (V).
+
+    Neither phase is then below 2 mA, and the channel's asymmetry between the
+    phases stays in the net charge instead of being trimmed out by the drive.
+    """
     return max(plus, -minus)
 
 

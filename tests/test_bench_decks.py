@@ -1,8 +1,3 @@
-"""Figures of the operating-point, overload, step and DVDD decks, and of the pair bench's helpers.
-
-Each deck runs in ngspice around the stand-in channel of tests/cases, whose
-behavioural sources give every figure a known answer.
-"""
 import math
 import os
 import re
@@ -19,6 +14,8 @@ sys.path.insert(0, os.path.join(ROOT, "tools"))
 import pair  # noqa: E402
 import trim  # noqa: E402
 
+# Each deck runs in ngspice around this stand-in channel, whose behavioural
+# sources give every figure a known answer.
 STANDIN = os.path.join(ROOT, "tests", "cases", "standin_channel.spice")
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=10\n"
 VDD = 5.0

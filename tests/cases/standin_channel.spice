@@ -1,7 +1,3 @@
-* Stand-in for stim_channel and the kit's g5v0d10v5 devices in the tests of the
-* bench decks. Behavioural sources give the channel's pins and the inner nodes
-* that the decks read known values, so each deck's figures have a known answer.
-
 * KNOBS
 .param standin_gain = 2.5m      ; differential transfer (A/V)
 .param standin_square = 0       ; even-order term (A/V^2)
