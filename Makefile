@@ -33,7 +33,7 @@ build/xschem/%.spice: xschem/%.sch
 
 # own tests of the measurements, the sequencer and the channel
 unit-test:
-	$(PYTHON) -m unittest tests.test_measure tests.test_model tests.test_records tests.test_datasheet tests.test_sequencer tests.test_crossing tests.test_trim tests.test_leaves -v
+	$(PYTHON) -m unittest tests.test_measure tests.test_model tests.test_records tests.test_datasheet tests.test_sequencer tests.test_crossing tests.test_trim tests.test_leaves tests.test_bench_decks -v
 
 channel-test: all layout
 	$(PYTHON) -m unittest tests.test_channel -v
@@ -64,7 +64,7 @@ signoff: all
 # each block's shortest bench once at the crossings of the ranges, outside CI;
 # the figures go to build/crossings/ and doc/crossings.md records them
 CROSSINGS := ss,ff_low,ss_rlow,ff_rhigh
-CROSSING_BENCHES := drive_error drive_loop linearity headroom overload cmfb_loop quiescent powerdown trim wake
+CROSSING_BENCHES := drive_error drive_loop linearity operating_point overload cmfb_loop quiescent powerdown trim wake
 
 crossings: all layout
 	@mkdir -p build/crossings
