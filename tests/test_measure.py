@@ -1,6 +1,8 @@
 import io
 import math
 import os
+import re
+import subprocess
 import sys
 import tempfile
 import unittest
@@ -8,7 +10,10 @@ from contextlib import redirect_stdout, redirect_stderr
 
 import numpy as np
 
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
+ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+sys.path.insert(0, os.path.join(ROOT, "tools"))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import full_scale  # noqa: E402
 import measure  # noqa: E402
 
 
@@ -52,6 +57,170 @@ class Linearity(unittest.TestCase):
         with self.assertRaises(measure.MeasureError):
             measure.linearity([0, 2, 1, 3, 4], [0, 1, 2, 3, 4])
 
+    def test_uneven_grid_gives_the_even_grid_line(self):
+        # the same quadratic on a grid three times denser over one half
+        x = np.concatenate((np.linspace(-1, 0, 301)[:-1], np.linspace(0, 1, 101)))
+        slope, pct = measure.linearity(x, 2.5e-3 * x + 30e-6 * x**2)
+        self.assertAlmostEqual(slope, 2.5e-3, delta=1e-7)
+        self.assertAlmostEqual(pct, 1.0, delta=0.01)
+
+
+def transfer(vin, slope=2.5e-3, offset=0.0, knee_pos=None, knee_neg=None, after=0.5):
+    """Straight transfer whose slope drops to `after` of itself beyond each knee (A)."""
+    current = offset + slope * np.asarray(vin, float)
+    if knee_pos is not None:
+        over = np.maximum(current - knee_pos, 0)
+        current = current - (1 - after) * over
+    if knee_neg is not None:
+        under = np.minimum(current - knee_neg, 0)
+        current = current - (1 - after) * under
+    return current
+
+
+class Crop(unittest.TestCase):
+    def test_ends_at_exactly_two_milliamps(self):
+        vin = np.linspace(-1.4, 1.4, 561)
+        points, values = measure.crop(vin, transfer(vin, offset=50e-6))
+        self.assertAlmostEqual(points[0], (-2e-3 - 50e-6) / 2.5e-3, delta=1e-9)
+        self.assertAlmostEqual(points[-1], (2e-3 - 50e-6) / 2.5e-3, delta=1e-9)
+        self.assertEqual((values[0], values[-1]), (-2e-3, 2e-3))
+        self.assertTrue(np.all(np.abs(values) <= 2e-3))
+
+    def test_inverted_transfer(self):
+        vin = np.linspace(-1.4, 1.4, 561)
+        points, values = measure.crop(vin, -transfer(vin))
+        self.assertAlmostEqual(points[0], -0.8, delta=1e-9)
+        self.assertEqual((values[0], values[-1]), (2e-3, -2e-3))
+
+    def test_sweep_short_of_two_milliamps_fails(self):
+        vin = np.linspace(-0.79, 1.4, 400)
+        with self.assertRaises(measure.MeasureError):
+            measure.crop(vin, transfer(vin))
+        with self.assertRaises(measure.MeasureError):
+            measure.crop(-vin[::-1], transfer(-vin[::-1]))
+
+    def test_current_crossing_zero_twice_fails(self):
+        vin = np.linspace(-1.4, 1.4, 561)
+        current = transfer(vin)
+        current[300] = -current[300]
+        with self.assertRaises(measure.MeasureError):
+            measure.crop(vin, current)
+
+    def test_grid(self):
+        self.assertAlmostEqual(measure.grid(np.linspace(-0.8, 0.8, 201)), 0.008, delta=1e-12)
+        with self.assertRaises(measure.MeasureError):
+            measure.grid(np.linspace(-0.8, 0.8, 200))
+
+
+class Knee(unittest.TestCase):
+    vin = np.linspace(-1.4, 1.4, 561)
+
+    def test_straight_transfer(self):
+        ratio, slopes = measure.knee(self.vin, transfer(self.vin), 2.5e-3, 0.8)
+        self.assertAlmostEqual(ratio, 1.0, delta=1e-9)
+        self.assertAlmostEqual(slopes[0], 2.5e-3, delta=1e-9)
+
+    def test_lesser_side_in_both_orders(self):
+        # half slope beyond +2.1 mA, a quarter beyond -2.1 mA, and the mirror image
+        current = transfer(self.vin, knee_pos=2.1e-3, after=0.5)
+        current = transfer(self.vin, knee_neg=-2.1e-3, after=0.25) * (current < 0) + current * (current >= 0)
+        ratio, slopes = measure.knee(self.vin, current, 2.5e-3, 0.8)
+        self.assertAlmostEqual(ratio, 0.25, delta=1e-6)
+        self.assertAlmostEqual(slopes[1], 1.25e-3, delta=1e-9)
+        mirror = -current[::-1]
+        self.assertAlmostEqual(measure.knee(self.vin, mirror, 2.5e-3, 0.8)[0], 0.25, delta=1e-6)
+
+    def test_knee_inside_the_window_is_seen(self):
+        # slope falls by half just below 2.2 mA, so the local fit straddles it
+        ratio, _ = measure.knee(self.vin, transfer(self.vin, knee_pos=2.196e-3), 2.5e-3, 0.8)
+        self.assertLess(ratio, 0.9)
+        self.assertGreater(ratio, 0.5)
+
+    def test_sweep_short_of_the_knee_level_fails(self):
+        vin = np.linspace(-0.87, 0.87, 349)
+        with self.assertRaises(measure.MeasureError):
+            measure.knee(vin, transfer(vin), 2.5e-3, 0.8)
+        vin = np.linspace(-1.4, 0.882, 457)
+        with self.assertRaises(measure.MeasureError):
+            measure.knee(vin, transfer(vin), 2.5e-3, 0.8)
+
+
+class OneVolt(unittest.TestCase):
+    def test_lesser_in_both_orders(self):
+        self.assertEqual(measure.one_volt([-1, 1], [-2.3e-3, 2.1e-3]), 2.1e-3)
+        self.assertEqual(measure.one_volt([-1, 1], [-2.1e-3, 2.3e-3]), 2.1e-3)
+        self.assertEqual(measure.one_volt([1, -1], [2.3e-3, -2.1e-3]), 2.1e-3)
+
+    def test_wrong_or_missing_inputs_fail(self):
+        for vd, current in (([-1, 0.9], [-2e-3, 2e-3]), ([-1], [-2e-3]), ([-1, 0, 1], [-2e-3, 0, 2e-3]),
+                            ([1, 1], [2e-3, 2e-3]), ([-1, 1], [2e-3, 2e-3])):
+            with self.assertRaises(measure.MeasureError):
+                measure.one_volt(vd, current)
+
+
+def cubic_root(level, a, c):
+    lo, hi = 0.0, 2.0
+    for _ in range(200):
+        mid = (lo + hi) / 2
+        lo, hi = (mid, hi) if a * mid + c * mid**3 < level else (lo, mid)
+    return lo
+
+
+class LinearityTables(unittest.TestCase):
+    # a*x + c*x^3 reaches 2 mA at X = 0.78 V with c*X^3 = 50 uA, so over exactly
+    # +-X the best-fit slope is a + 0.6*c*X^2 and the worst deviation 0.4*c*X^3 (1%)
+    a, x_end = 2.5e-3, 0.78
+    c = 50e-6 / x_end**3
+
+    def tables(self, folder, lag=0.0):
+        vd = np.linspace(-1.4, 1.4, 561)
+        time = (vd + 1.4) * 1e-4
+        current = self.a * vd + self.c * vd**3
+        sweep = write(zip(time, vd, current, 1100 * current), folder, "sweep")
+        points = np.array([-1.0, 1.0])
+        ops = self.a * points + self.c * points**3 - lag
+        one = write(zip(points, points, ops), folder, "one")
+        return sweep, one
+
+    def test_known_figures(self):
+        with tempfile.TemporaryDirectory() as folder:
+            sweep, one = self.tables(folder)
+            status, figures = run(["linearity", sweep, "--knee", "--one-volt", one])
+        self.assertEqual(status, 0)
+        slope = self.a + 0.6 * self.c * self.x_end**2
+        self.assertAlmostEqual(figures["transfer_ma_per_v"], slope * 1e3, delta=2e-4)
+        self.assertAlmostEqual(figures["nonlinearity_pct"], 1.0, delta=0.002)
+        x_knee = cubic_root(2.2e-3, self.a, self.c)
+        self.assertAlmostEqual(figures["knee_ratio"], (self.a + 3 * self.c * x_knee**2) / slope, delta=1e-3)
+        self.assertAlmostEqual(figures["one_volt_ma"], (self.a + self.c) * 1e3, delta=1e-5)
+
+    def test_swapped_columns_are_caught(self):
+        with tempfile.TemporaryDirectory() as folder:
+            sweep, one = self.tables(folder)
+            rows = np.loadtxt(sweep)
+            for order in ((0, 2, 1, 3), (0, 1, 3, 2), (1, 0, 2, 3)):
+                swapped = write(rows[:, order], folder, "swapped")
+                status, figures = run(["linearity", swapped])
+                self.assertTrue(status == 1 or abs(figures["transfer_ma_per_v"] - 2.5385) > 0.01, order)
+            rows = np.loadtxt(one)
+            status, _ = run(["linearity", sweep, "--one-volt", write(rows[:, (0, 2, 1)], folder, "one_swapped")])
+            self.assertEqual(status, 1)
+
+    def test_sweep_lagging_the_operating_points_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            sweep, one = self.tables(folder, lag=15e-6)
+            self.assertEqual(run(["linearity", sweep, "--one-volt", one])[0], 1)
+            sweep, one = self.tables(folder, lag=5e-6)
+            self.assertEqual(run(["linearity", sweep, "--one-volt", one])[0], 0)
+
+    def test_knee_is_required_only_when_asked(self):
+        with tempfile.TemporaryDirectory() as folder:
+            vd = np.linspace(-0.85, 0.85, 341)
+            current = 2.5e-3 * vd
+            sweep = write(zip(vd + 1, vd, current, current), folder, "short")
+            self.assertEqual(run(["linearity", sweep])[0], 0)
+            self.assertEqual(run(["linearity", sweep, "--knee"])[0], 1)
+
 
 class PhaseMargin(unittest.TestCase):
     # DC gain 1e4, first pole at 100 Hz, so unity near 1 MHz, second pole at ratio * 1 MHz
@@ -92,6 +261,14 @@ class PhaseMargin(unittest.TestCase):
         with self.assertRaises(measure.MeasureError):
             measure.phase_margin(f, 0.5 * np.ones_like(f))
 
+    def test_swapped_columns_are_caught(self):
+        f, t = self.loop(1.0)
+        with tempfile.TemporaryDirectory() as folder:
+            right = run(["phase-margin", write(zip(f, t.real, t.imag), folder, "right")])
+            swapped = run(["phase-margin", write(zip(f, t.imag, t.real), folder, "swapped")])
+        self.assertAlmostEqual(right[1]["phase_margin_deg"], self.exact(1.0), delta=0.3)
+        self.assertTrue(swapped[0] == 1 or abs(swapped[1]["phase_margin_deg"] - self.exact(1.0)) > 5)
+
     def test_worst_in_both_orders(self):
         with tempfile.TemporaryDirectory() as folder:
             paths = []
@@ -127,6 +304,18 @@ class Biphasic(unittest.TestCase):
         i2 = np.where((t >= 170e-6) & (t < 270e-6), -2e-3, i2)
         self.assertAlmostEqual(measure.biphasic(t2, i2, 50e-6, 100e-6, 20e-6)[1], 5.0, delta=0.01)
 
+    def test_window_widened_by_settle(self):
+        # 1 uA s of tail just after the last edge and 0.5 uA s just before the
+        # first, against 200 nC in the first phase
+        t = np.arange(0, 300e-6, 0.01e-6)
+        i = np.where((t >= 50e-6) & (t < 150e-6), 2e-3, 0.0) + np.where((t >= 170e-6) & (t < 270e-6), -2e-3, 0.0)
+        i = i + np.where((t > 270.5e-6) & (t < 271.5e-6), 1e-3, 0.0)
+        i = i + np.where((t > 48.5e-6) & (t < 49.5e-6), 0.5e-3, 0.0)
+        narrow = measure.biphasic(t, i, 50e-6, 100e-6, 20e-6, 0.0)[0]
+        wide = measure.biphasic(t, i, 50e-6, 100e-6, 20e-6, 2e-6)[0]
+        self.assertAlmostEqual(narrow, 0.0, delta=0.01)
+        self.assertAlmostEqual(wide, 0.75, delta=0.01)
+
     def test_same_sign_phases_fail(self):
         t, i = self.pair(2e-3)
         with self.assertRaises(measure.MeasureError):
@@ -136,6 +325,22 @@ class Biphasic(unittest.TestCase):
         t, i = self.pair()
         with self.assertRaises(measure.MeasureError):
             measure.biphasic(t, i, 250e-6, 100e-6, 20e-6)
+
+
+class Release(unittest.TestCase):
+    t = np.arange(0, 25e-6, 1e-9)
+
+    def test_opening_time(self):
+        short = np.where((self.t > 18.506e-6), 0.0, 1.8)
+        self.assertAlmostEqual(measure.release(self.t, short, 0.9, 20.5e-6), 18.5065e-6, delta=1e-9)
+
+    def test_short_that_stays_closed_or_closes_again_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.release(self.t, np.full_like(self.t, 1.8), 0.9, 20.5e-6)
+        with self.assertRaises(measure.MeasureError):
+            measure.release(self.t, np.where((self.t > 21e-6), 0.0, 1.8), 0.9, 20.5e-6)
+        with self.assertRaises(measure.MeasureError):
+            measure.release(self.t, np.where((self.t > 18e-6) & (self.t < 19e-6), 0.0, 1.8), 0.9, 20.5e-6)
 
 
 class Wake(unittest.TestCase):
@@ -193,6 +398,74 @@ class Wake(unittest.TestCase):
         t, i, wake, gate = self.record()
         with self.assertRaises(measure.MeasureError):
             self.measure(t, i, 1.8 - np.where(t > 5e-6, 1.8, 0.0), gate)
+
+
+def ngspice(folder, lines):
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("set num_threads=1\n")
+    with open(os.path.join(folder, "deck.sp"), "w") as handle:
+        handle.write("\n".join(lines + [".endc", ".end", ""]))
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
+    return result.returncode, result.stdout + result.stderr
+
+
+class Guards(unittest.TestCase):
+    with open(os.path.join(ROOT, "tests", "cases", "unsolvable.cir")) as handle:
+        circuit = handle.read()
+
+    def test_failed_analysis_prints_no_figure(self):
+        for analysis in ("op", "dc vin 0 1 0.5", "ac dec 1 1 10", "tran 0.1u 1u"):
+            check = full_scale.guard("the analysis failed")
+            lines = ["guard test", self.circuit, ".control", analysis] + check + [
+                "let level = mean(real(v(b)))", 'echo "before = $&level"', "alter vk dc = 1", analysis] + check + [
+                "let level = mean(real(v(b)))", 'echo "after = $&level"']
+            with tempfile.TemporaryDirectory() as folder:
+                status, output = ngspice(folder, lines)
+            self.assertRegex(output, r"before = 0\.\d", analysis)
+            self.assertNotIn("after =", output, analysis)
+            self.assertEqual(status, 1, analysis)
+
+    def test_every_deck_checks_its_analyses(self):
+        analysis = re.compile(r"^\s*(op|dc|ac|tran|noise)\b")
+        for name in ("linearity", "core", "cmfb_loop", "drive_loop", "powerdown"):
+            with open(os.path.join(ROOT, "benches", name + ".sp")) as handle:
+                text = handle.read()
+            lines = text[text.index(".control"):].splitlines()
+            found = [k for k, line in enumerate(lines) if analysis.match(line)]
+            self.assertTrue(found, name)
+            for k in found:
+                following = [line.strip() for line in lines[k + 1:k + 5]]
+                self.assertEqual(following[0], "if $sim_status", f"{name}: {lines[k]}")
+                self.assertEqual(following[2], "quit 1", f"{name}: {lines[k]}")
+
+
+class Search(unittest.TestCase):
+    # 1 k from a source of 2500*v + 200*v^3 + 0.02 V: 2.5 mA/V, an odd term and 20 uA of offset
+    circuit = ["search test", "Vdrive drive 0 0", "Bsource source 0 V = {}", "Vmeter source load 0",
+               "Rload load 0 1k", ".control"]
+
+    def run_search(self, law, steps):
+        lines = [line.format(law) for line in self.circuit] + steps
+        with tempfile.TemporaryDirectory() as folder:
+            return ngspice(folder, lines)
+
+    def test_both_signs(self):
+        steps = (full_scale.search("i(vmeter)", 2e-3, "0.8", "positive")
+                 + full_scale.search("i(vmeter)", -2e-3, "-$positive", "negative")
+                 + ['echo "found $positive $negative"'])
+        status, output = self.run_search("2500 * v(drive) + 200 * v(drive)^3 + 0.02", steps)
+        self.assertEqual(status, 0, output)
+        positive, negative = (float(x) for x in re.search(r"^found (\S+) (\S+)$", output, re.M).groups())
+        for value, target in ((positive, 2e-3), (negative, -2e-3)):
+            current = (2500 * value + 200 * value**3 + 0.02) / 1e3
+            self.assertLess(abs(current - target), full_scale.TOLERANCE * 2e-3)
+
+    def test_unreachable_current_fails(self):
+        steps = full_scale.search("i(vmeter)", 3e-3, "0.8", "found") + ['echo "found = $found"']
+        status, output = self.run_search("2.5 * tanh(v(drive))", steps)
+        self.assertEqual(status, 1)
+        self.assertIn("no input gives 3 mA", output)
+        self.assertNotIn("found =", output)
 
 
 class Tables(unittest.TestCase):

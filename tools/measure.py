@@ -11,6 +11,9 @@ import sys
 import numpy as np
 
 FULL_SCALE_A = 2e-3
+KNEE_A = 2.2e-3   # level of the incremental transfer check
+GRID = 0.01       # largest sweep step, in parts of the full-scale input
+RAMP_AGREEMENT_A = 10e-6  # slow sweep against the operating points at +-1 V
 
 
 class MeasureError(Exception):
@@ -61,12 +64,118 @@ def increasing(x, name):
 # LINEARITY
 
 def linearity(vin, current):
-    """Transfer (A/V) and nonlinearity (% of 2 mA) from the best-fit line."""
+    """Transfer (A/V) and nonlinearity (% of 2 mA) from the best-fit line.
+
+    Each point is weighted by its share of the input range, so an uneven grid
+    gives the same line as an even one.
+    """
     vin, current = np.asarray(vin, float), np.asarray(current, float)
     increasing(vin, "linearity")
-    slope, offset = np.polyfit(vin, current, 1)
+    steps = np.diff(vin)
+    share = np.concatenate((steps[:1], steps[1:] + steps[:-1], steps[-1:])) / 2
+    slope, offset = np.polyfit(vin, current, 1, w=np.sqrt(share))
     deviation = np.max(np.abs(current - (slope * vin + offset)))
     return slope, 100 * deviation / FULL_SCALE_A
+
+
+def zero_crossing(vin, current):
+    """Index of the last point before the current changes sign, which it must do once."""
+    negative = np.asarray(current) < 0
+    change = np.nonzero(negative[1:] != negative[:-1])[0]
+    if len(change) != 1:
+        raise MeasureError(f"the current changes sign {len(change)} times over the sweep, not once")
+    return int(change[0])
+
+
+def reach(vin, current, level):
+    """Input at which the current first reaches `level`, walking out from zero current.
+
+    Returns the input and the index of the first point at or beyond the level.
+    """
+    vin, current = np.asarray(vin, float), np.asarray(current, float)
+    k = zero_crossing(vin, current)
+    upward = (current[k + 1] > current[k]) == (level > 0)
+    side = range(k + 1, len(vin)) if upward else range(k, -1, -1)
+    previous = None
+    for index in side:
+        if abs(current[index]) >= abs(level):
+            if previous is None:
+                raise MeasureError(f"the sweep reaches {level * 1e3:g} mA at its first point")
+            span = [previous, index] if current[index] > current[previous] else [index, previous]
+            return float(np.interp(level, current[span], vin[span])), index
+        previous = index
+    raise MeasureError(f"the sweep does not reach {level * 1e3:g} mA")
+
+
+def crop(vin, current, limit=FULL_SCALE_A):
+    """The part of a sweep between -limit and +limit, its ends interpolated onto the limits."""
+    vin, current = np.asarray(vin, float), np.asarray(current, float)
+    increasing(vin, "sweep")
+    ends = sorted([reach(vin, current, -limit)[0], reach(vin, current, limit)[0]])
+    inside = (vin > ends[0]) & (vin < ends[1])
+    points = np.concatenate((ends[:1], vin[inside], ends[1:]))
+    values = np.interp(points, vin, current)
+    values[0], values[-1] = np.sign(values[0]) * limit, np.sign(values[-1]) * limit
+    return points, values
+
+
+def grid(vin, fraction=GRID):
+    """Check that no step of a cropped sweep exceeds `fraction` of its full-scale input."""
+    full_scale = (vin[-1] - vin[0]) / 2
+    largest = float(np.max(np.diff(vin)))
+    if largest > fraction * full_scale * (1 + 1e-9):
+        raise MeasureError(f"the sweep steps {largest * 1e3:.3g} mV, more than {100 * fraction:g}% "
+                           f"of the full-scale input {full_scale * 1e3:.4g} mV")
+    return largest
+
+
+def incremental(vin, current, level, half_width):
+    """dI/dVIN (A/V) where the current reaches `level`, fitted over +-half_width of input."""
+    vin, current = np.asarray(vin, float), np.asarray(current, float)
+    centre, _ = reach(vin, current, level)
+    if centre - half_width < vin[0] or centre + half_width > vin[-1]:
+        raise MeasureError(f"the sweep ends within {half_width * 1e3:.3g} mV of {level * 1e3:g} mA")
+    window = np.abs(vin - centre) <= half_width
+    if np.count_nonzero(window) < 3:
+        raise MeasureError(f"fewer than three points within {half_width * 1e3:.3g} mV of {level * 1e3:g} mA")
+    return float(np.polyfit(vin[window], current[window], 1)[0])
+
+
+def knee(vin, current, slope, full_scale_input, level=KNEE_A):
+    """Incremental transfer at +level and -level against `slope`, the lesser ratio, and both slopes."""
+    vin, current = np.asarray(vin, float), np.asarray(current, float)
+    increasing(vin, "sweep")
+    if slope == 0:
+        raise MeasureError("the best-fit slope is zero")
+    half_width = GRID * full_scale_input
+    slopes = [incremental(vin, current, sign * level, half_width) for sign in (-1, 1)]
+    return min(s / slope for s in slopes), slopes
+
+
+def one_volt(vd, current):
+    """The lesser electrode current (A) of the two points at VIN - VMID = -1 V and +1 V."""
+    vd, current = np.asarray(vd, float), np.asarray(current, float)
+    if len(vd) != 2 or not np.allclose(np.sort(vd), [-1, 1], rtol=0, atol=1e-6):
+        raise MeasureError("expected exactly the inputs -1 V and +1 V")
+    if current[np.argmin(vd)] * current[np.argmax(vd)] >= 0:
+        raise MeasureError("the currents at -1 V and +1 V do not have opposite signs")
+    return float(np.min(np.abs(current)))
+
+
+def lag_at(vin, current, inputs, currents):
+    """Current of a slow sweep less that of operating points at the same inputs (A).
+
+    Fails where the two differ by more than RAMP_AGREEMENT_A, since the sweep
+    then does not stand for DC.
+    """
+    vin, current, inputs = np.asarray(vin, float), np.asarray(current, float), np.asarray(inputs, float)
+    if np.min(inputs) < vin[0] or np.max(inputs) > vin[-1]:
+        raise MeasureError("the sweep does not cover the operating points")
+    lag = np.interp(inputs, vin, current) - np.asarray(currents, float)
+    if np.max(np.abs(lag)) > RAMP_AGREEMENT_A:
+        raise MeasureError(f"the sweep departs from the operating points by {np.max(np.abs(lag)) * 1e6:.3g} uA, "
+                           f"more than {RAMP_AGREEMENT_A * 1e6:g} uA, so it is not slow enough")
+    return lag
 
 
 # LOOP GAIN
@@ -126,6 +235,18 @@ def biphasic(t, i, first, width, gap, settle=0.0):
         raise MeasureError("the two phases do not have opposite signs")
     error = max(abs(abs(a) - FULL_SCALE_A) for a in amplitudes)
     return 100 * abs(net) / abs(phase_one), 100 * error / FULL_SCALE_A, amplitudes
+
+
+def release(t, short, threshold, first):
+    """Time at which the short last opens before `first`, the first edge of a pair."""
+    t, short = np.asarray(t, float), np.asarray(short, float)
+    increasing(t, "transient")
+    opened = [x for x in edges(t, short, threshold, False) if x < first]
+    if not opened:
+        raise MeasureError("the short does not open before the first edge")
+    if np.any((t >= opened[-1]) & (t <= first) & (short > threshold)):
+        raise MeasureError("the short closes again before the first edge")
+    return opened[-1]
 
 
 # WAKE
@@ -189,30 +310,34 @@ def wake(t, i, wake, gate, threshold, gate_threshold, stop, release):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     sub = parser.add_subparsers(dest="figure", required=True)
-    p = sub.add_parser("linearity", help="table: sweep, input voltage, electrode current, lead-to-lead voltage")
+    p = sub.add_parser("linearity", help="table: time, VIN - VMID, electrode current, lead-to-lead voltage")
     p.add_argument("table")
-    p.add_argument("--one-volt", help="table: input, electrode current at -1 V and +1 V")
+    p.add_argument("--one-volt", help="table: step, VIN - VMID, electrode current at -1 V and +1 V")
+    p.add_argument("--knee", action="store_true", help="also the incremental transfer at +-2.2 mA")
     p = sub.add_parser("phase-margin", help="tables: frequency, real and imaginary loop gain")
     p.add_argument("tables", nargs="+")
-    p = sub.add_parser("biphasic", help="table: time, electrode current")
-    p.add_argument("table")
-    p.add_argument("--first", type=float, required=True)
-    p.add_argument("--width", type=float, required=True)
-    p.add_argument("--gap", type=float, required=True)
-    p.add_argument("--settle", type=float, default=0.0)
-    p.add_argument("--prefix", default="")
     args = parser.parse_args(argv)
     try:
         if args.figure == "linearity":
             _, vin, current, _ = read_table(args.table, 3)
-            slope, pct = linearity(vin, current)
-            print(f"transfer_ma_per_v = {slope * 1e3:.6g}")
-            print(f"nonlinearity_pct = {pct:.6g}")
+            points, values = crop(vin, current)
+            step = grid(points)
+            slope, pct = linearity(points, values)
+            lines = [f"# inputs for -2 mA and +2 mA: {points[0]:.6g} V, {points[-1]:.6g} V, "
+                     f"largest step {step * 1e3:.3g} mV",
+                     f"transfer_ma_per_v = {slope * 1e3:.6g}", f"nonlinearity_pct = {pct:.6g}"]
+            if args.knee:
+                ratio, slopes = knee(vin, current, slope, (points[-1] - points[0]) / 2)
+                lines += [f"# incremental transfer at -2.2 mA and +2.2 mA: {slopes[0] * 1e3:.4g}, "
+                          f"{slopes[1] * 1e3:.4g} mA/V", f"knee_ratio = {ratio:.6g}"]
             if args.one_volt:
-                vin, current = read_table(args.one_volt, 1)
-                if len(vin) != 2 or not np.allclose(sorted(vin), [-1, 1], atol=1e-6):
-                    raise MeasureError(f"{args.one_volt}: expected the inputs -1 V and +1 V")
-                print(f"one_volt_ma = {np.min(np.abs(current)) * 1e3:.6g}")
+                _, vd, at_one = read_table(args.one_volt, 2)
+                lesser = one_volt(vd, at_one)
+                lag = lag_at(vin, current, vd, at_one)
+                lines += [f"# sweep against operating points at -1 V and +1 V: "
+                          f"{lag[np.argmin(vd)] * 1e6:.3g} uA, {lag[np.argmax(vd)] * 1e6:.3g} uA",
+                          f"one_volt_ma = {lesser * 1e3:.6g}"]
+            print("\n".join(lines))
         elif args.figure == "phase-margin":
             margins = []
             for path in args.tables:
@@ -221,14 +346,6 @@ def main(argv=None):
             for margin, path in margins:
                 print(f"# {path}: {margin:.2f} deg")
             print(f"phase_margin_deg = {min(margins)[0]:.6g}")
-        elif args.figure == "biphasic":
-            t, i = read_table(args.table, 1)
-            net, error, amplitudes = biphasic(t, i, args.first, args.width, args.gap, args.settle)
-            print(f"# phase currents {amplitudes[0] * 1e3:.4f} mA, {amplitudes[1] * 1e3:.4f} mA")
-            if args.prefix != "amplitude":
-                print(f"net_charge_pct = {net:.6g}")
-            if args.prefix != "charge":
-                print(f"amplitude_error_pct = {error:.6g}")
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1
