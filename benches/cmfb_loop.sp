@@ -8,8 +8,9 @@ Vsup vsup 0 {vdd}
 Vtest test 0 dc 0 ac 1
 
 * DRIVE
-* One fixture per loop, run at the three drives in turn, so that only three
-* copies of the channel are in memory at once.
+* VIN - VMID in volts, shared by every fixture. One fixture per loop, run at the
+* three drives in turn, so that only one copy of the channel per loop is in
+* memory.
 Vdrive drive 0 0
 
 * CM LOOP, OPEN AT THE CMFB PAIR'S GATE
@@ -29,8 +30,79 @@ Cb_rp test t_rp 1
 
 .control
 set wr_singlescale
+
+* INPUTS FOR +2 MA AND -2 MA
+* A secant search on operating points of the channel itself, from a first guess
+* of 0.8 V, to within 1 uA in at most six points. The search for -2 mA starts
+* from the input found for +2 mA.
+set drive = 0.8
+set first = 1
+repeat 6
+  alter vdrive dc = $drive
+  op
+  if $sim_status
+    echo "Error: an operating point of the search failed"
+    quit 1
+  end
+  let current = i(v.xcm.xload.vmeter)
+  if abs(current - (2m)) < 1u
+    break
+  end
+  if $first
+    let next = $drive * (2m) / current
+    set first = 0
+  else
+    let next = $drive + ((2m) - current) * ($drive - $last_drive) / (current - $last_current)
+  end
+  set last_drive = $drive
+  set last_current = "$&current"
+  set drive = "$&next"
+end
+if abs(current - (2m)) >= 1u
+  echo "Error: no input gives +2 mA"
+  quit 1
+end
+set drive_pos = $drive
+echo "# input for +2 mA: $drive_pos V"
+
+let start = -$drive_pos
+set drive = "$&start"
+set first = 1
+repeat 6
+  alter vdrive dc = $drive
+  op
+  if $sim_status
+    echo "Error: an operating point of the search failed"
+    quit 1
+  end
+  let current = i(v.xcm.xload.vmeter)
+  if abs(current - (-2m)) < 1u
+    break
+  end
+  if $first
+    let next = $drive * (-2m) / current
+    set first = 0
+  else
+    let next = $drive + ((-2m) - current) * ($drive - $last_drive) / (current - $last_current)
+  end
+  set last_drive = $drive
+  set last_current = "$&current"
+  set drive = "$&next"
+end
+if abs(current - (-2m)) >= 1u
+  echo "Error: no input gives -2 mA"
+  quit 1
+end
+set drive_neg = $drive
+echo "# input for -2 mA: $drive_neg V"
+
+* LOOP GAIN AT ZERO AND FULL-SCALE DRIVE
 alter vdrive dc = 0
 ac dec 20 1 1g
+if $sim_status
+  echo "Error: the loop gain at zero drive did not run"
+  quit 1
+end
 let t_gain = -v(cms_cm) / v(t_cm)
 let t_re = real(t_gain)
 let t_im = imag(t_gain)
@@ -43,8 +115,13 @@ let t_gain = -v(rp_rp) / v(t_rp)
 let t_re = real(t_gain)
 let t_im = imag(t_gain)
 wrdata loop_rp_zero.txt t_re t_im
-alter vdrive dc = 1
+
+alter vdrive dc = $drive_pos
 ac dec 20 1 1g
+if $sim_status
+  echo "Error: the loop gain at +2 mA did not run"
+  quit 1
+end
 let t_gain = -v(cms_cm) / v(t_cm)
 let t_re = real(t_gain)
 let t_im = imag(t_gain)
@@ -57,8 +134,13 @@ let t_gain = -v(rp_rp) / v(t_rp)
 let t_re = real(t_gain)
 let t_im = imag(t_gain)
 wrdata loop_rp_pos.txt t_re t_im
-alter vdrive dc = -1
+
+alter vdrive dc = $drive_neg
 ac dec 20 1 1g
+if $sim_status
+  echo "Error: the loop gain at -2 mA did not run"
+  quit 1
+end
 let t_gain = -v(cms_cm) / v(t_cm)
 let t_re = real(t_gain)
 let t_im = imag(t_gain)
@@ -71,5 +153,6 @@ let t_gain = -v(rp_rp) / v(t_rp)
 let t_re = real(t_gain)
 let t_im = imag(t_gain)
 wrdata loop_rp_neg.txt t_re t_im
+
 .endc
 .end

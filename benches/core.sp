@@ -1,4 +1,4 @@
-core: DC sweep of the drawn core alone to +-2 mA, best-fit line
+core: drawn core alone swept past +-2 mA, best-fit line
 .include benches/fixture.inc
 
 Vsup vdd 0 {vdd}
@@ -10,11 +10,12 @@ Rmid_top vdd vmid 10k
 Rmid_bottom vmid 0 10k
 
 * DRIVE
-* sweep runs from -1 to +1 of full scale; VP and VN move about VMID in
-* opposition, each through 100 ohm.
-Vsweep sweep 0 0
-Bvp vp_src 0 V = v(vmid) + v(sweep) * {vfs27} * pow((temper + 273.15) / 300.15, 0.9)
-Bvn vn_src 0 V = v(vmid) - v(sweep) * {vfs27} * pow((temper + 273.15) / 300.15, 0.9)
+* VP and VN move about VMID in opposition, each through 100 ohm. The ramp of
+* 10 mV/us stands in for a DC sweep, whose every point falls back to gmin
+* stepping here.
+Vramp ramp 0 PWL(0 -1.3 260u 1.3)
+Bvp vp_src 0 V = v(vmid) + v(ramp)
+Bvn vn_src 0 V = v(vmid) - v(ramp)
 Rvp vp_src vp 100
 Rvn vn_src vn 100
 
@@ -29,7 +30,11 @@ Xdut vdd 0 vp vn outp outn vmid ibgm ibcm shh shbh pdh pdbh rn rn rp rp cm cm st
 Xload outp outn electrode_sweep
 
 .control
-dc vsweep -1 1 0.05
+tran 0.5u 260u 0 0.5u
+if $sim_status
+  echo "Error: the sweep did not run to its end"
+  quit 1
+end
 let vd = v(vp) - v(vmid)
 let iel = i(v.xload.vmeter)
 let vleads = v(outp) - v(outn)

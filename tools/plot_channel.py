@@ -12,7 +12,7 @@ import measure  # noqa: E402
 
 
 def main(source, target):
-    t, i = measure.read_table(source, 1)
+    t, i, _, _ = measure.read_table(source, 3)
     figure, axis = plt.subplots(figsize=(6, 3), dpi=100)
     axis.plot(t * 1e6, i * 1e3, linewidth=1)
     axis.set_xlabel("time (us)")
