@@ -41,11 +41,6 @@ Clead_p PLUS 0 100p
 Clead_n MINUS 0 100p
 .ends electrode_dc
 
-* FULL-SCALE INPUT
-* The input that gives 2 mA at 27 C, scaled with the transfer's temperature
-* coefficient, so it reaches 0.94 V at 85 C and never passes 1 V.
-.param vfs27 = 0.80
-
 * ELECTRODE IN A DC SWEEP
 * Here the opposing source follows the current itself, 0.2 V at 2 mA, as the
 * capacitor's charge at the end of a phase of that current.
