@@ -2,7 +2,8 @@
 """Net charge of a trimmed 2 mA, 100 us biphasic pair, delivered under stim_seq.
 
 The inputs for +2 mA and -2 mA are found on the channel at the trim code that
-the search finds. SHORT_REQ falls 10 ns after a rising clock edge, the phase
+the search finds, and both phases are driven at the larger of the two, so the
+channel's own asymmetry stays in the net charge. SHORT_REQ falls 10 ns after a rising clock edge, the phase
 at which the synchroniser takes longest, and exactly 5 us before the first
 edge, the least lead that the datasheet allows. The short then opens about
 2 us before the first edge. Prints net_charge_pct.
@@ -77,12 +78,13 @@ def main():
         env = trim.environment()
         untrimmed, code, sign, left = trim.search(env)
         positive, negative = full_scale.inputs(env, code, sign, measure.FULL_SCALE_A)
-        opened, (net, error, amplitudes) = pair(env, code, sign, positive, negative)
+        level = full_scale.amplitude(positive, negative)
+        opened, (net, error, amplitudes) = pair(env, code, sign, level, -level)
     except (trim.BenchError, measure.MeasureError) as error:
         print(f"biphasic: {error}", file=sys.stderr)
         return 1
     print(f"# trim code {code}, sign {sign}, offset left {left * 1e6:.3f} uA")
-    print(f"# inputs for +2 mA and -2 mA: {positive:.6g} V, {negative:.6g} V")
+    print(f"# inputs for +2 mA and -2 mA: {positive:.6g} V, {negative:.6g} V; pair driven at +-{level:.6g} V")
     print(f"# short opens at {opened * 1e6:.4f} us, {(FIRST - opened) * 1e6:.4f} us before the first edge")
     print(f"# phase currents {amplitudes[0] * 1e3:.4f} mA, {amplitudes[1] * 1e3:.4f} mA")
     print(f"net_charge_pct = {net:.6g}")

@@ -2,7 +2,8 @@
 """The whole channel under stim_seq: wake, a +-2 mA, 100 us biphasic pair, sleep.
 
 The channel runs untrimmed, at trim code 0. The inputs for +2 mA and -2 mA are
-found on the channel first, and the pair keeps the timing of the biphasic bench.
+found on the channel first, both phases are driven at the larger of the two,
+and the pair keeps the timing of the biphasic bench.
 After the pair SHORT_REQ rises and WAKE falls, and the record must show PD high
 at its end. Prints amplitude_error_pct.
 """
@@ -55,11 +56,12 @@ def main():
     try:
         env = trim.environment()
         positive, negative = full_scale.inputs(env, 0, 0, measure.FULL_SCALE_A)
-        opened, asleep, (net, error, amplitudes) = transient(env, positive, negative)
+        level = full_scale.amplitude(positive, negative)
+        opened, asleep, (net, error, amplitudes) = transient(env, level, -level)
     except (trim.BenchError, measure.MeasureError) as error:
         print(f"channel: {error}", file=sys.stderr)
         return 1
-    print(f"# inputs for +2 mA and -2 mA: {positive:.6g} V, {negative:.6g} V")
+    print(f"# inputs for +2 mA and -2 mA: {positive:.6g} V, {negative:.6g} V; pair driven at +-{level:.6g} V")
     print(f"# short opens at {opened * 1e6:.4f} us, PD rises at {asleep * 1e6:.4f} us")
     print(f"# phase currents {amplitudes[0] * 1e3:.4f} mA, {amplitudes[1] * 1e3:.4f} mA")
     print(f"amplitude_error_pct = {error:.6g}")

@@ -11,12 +11,16 @@ Vmeter_dvdd dvdd_src DVDD_PIN 0
 .ends supplies
 
 * BIAS SOURCE
-* A kit pMOS mirror on VDD sources 10 uA into IBIAS through a meter, scaled by
-* ibias_scale for the rows at the bias current's tolerance.
+* A cascoded kit pMOS mirror on VDD sources 10 uA into IBIAS through a meter,
+* scaled by ibias_scale for the rows at the bias current's tolerance. The
+* cascode holds the copy at the reference whatever the pin's voltage (10.001 uA
+* at ff with high passives, where a plain mirror gave 10.47 uA).
 .subckt ibias_source VSUP IBIAS_PIN
-Iref pref 0 {10u * ibias_scale}
+Iref pcas 0 {10u * ibias_scale}
 XMref pref pref VSUP VSUP sky130_fd_pr__pfet_g5v0d10v5 W=40 L=8 ad=11.6 as=11.6 pd=80.6 ps=80.6
-XMout pout pref VSUP VSUP sky130_fd_pr__pfet_g5v0d10v5 W=40 L=8 ad=11.6 as=11.6 pd=80.6 ps=80.6
+XMrefc pcas pcas pref VSUP sky130_fd_pr__pfet_g5v0d10v5 W=40 L=8 ad=11.6 as=11.6 pd=80.6 ps=80.6
+XMout pmid pref VSUP VSUP sky130_fd_pr__pfet_g5v0d10v5 W=40 L=8 ad=11.6 as=11.6 pd=80.6 ps=80.6
+XMoutc pout pcas pmid VSUP sky130_fd_pr__pfet_g5v0d10v5 W=40 L=8 ad=11.6 as=11.6 pd=80.6 ps=80.6
 Vmeter_ibias pout IBIAS_PIN 0
 .ends ibias_source
 

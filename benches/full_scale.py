@@ -76,3 +76,14 @@ def inputs(env, code, sign, level):
     if not positive > 0 > negative:
         raise trim.BenchError(f"full_scale: inputs {positive:g} V and {negative:g} V do not straddle VMID")
     return positive, negative
+
+
+def amplitude(positive, negative):
+    """One input for both phases of a pair: the larger of those for +level and -level (V).
+
+    Neither phase is then below its level, and the channel's asymmetry between
+    the phases stays in the figure instead of being cancelled by the drive.
+    """
+    if not positive > 0 > negative:
+        raise trim.BenchError(f"inputs {positive:g} V and {negative:g} V do not straddle VMID")
+    return max(positive, -negative)

@@ -5,6 +5,7 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tools"))
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import full_scale  # noqa: E402
 import measure  # noqa: E402
 import trim  # noqa: E402
 
@@ -115,15 +116,6 @@ def parse_inputs(text):
     return plus, minus
 
 
-def drive_amplitude(plus, minus):
-    """One input for both phases: the larger of those for +2 mA and -2 mA (V).
-
-    Neither phase is then below 2 mA, and the channel's asymmetry between the
-    phases stays in the net charge instead of being trimmed out by the drive.
-    """
-    return max(plus, -minus)
-
-
 def pwl(points):
     return "PWL(" + " ".join(f"{t:.9g} {v:.9g}" for t, v in points) + ")"
 
@@ -164,7 +156,7 @@ def main():
         env = with_bias(trim.environment())
         untrimmed, code, sign, left = trim.search(env)
         plus, minus = parse_inputs(trim.run(env, "pair_inputs", search_deck(env, code, sign)))
-        amplitude = drive_amplitude(plus, minus)
+        amplitude = full_scale.amplitude(plus, minus)
         text, stop = pair_deck(env, code, sign, amplitude)
         path = os.path.join(env["DIR"], "pair.txt")
         if os.path.exists(path):

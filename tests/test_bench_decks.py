@@ -11,6 +11,7 @@ import numpy as np
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, os.path.join(ROOT, "tools"))
+import full_scale  # noqa: E402
 import pair  # noqa: E402
 import trim  # noqa: E402
 
@@ -217,8 +218,8 @@ class PairHelpers(unittest.TestCase):
                 pair.parse_inputs(text)
 
     def test_amplitude_is_the_larger_input_in_both_orders(self):
-        self.assertEqual(pair.drive_amplitude(0.80, -0.93), 0.93)
-        self.assertEqual(pair.drive_amplitude(0.93, -0.80), 0.93)
+        self.assertEqual(full_scale.amplitude(0.80, -0.93), 0.93)
+        self.assertEqual(full_scale.amplitude(0.93, -0.80), 0.93)
 
     def test_bias_scale_follows_the_header(self):
         with tempfile.TemporaryDirectory() as folder:
