@@ -54,7 +54,10 @@ def transient(env, code, sign, positive, negative):
         lines.append(f"V{pin} {pin}_src 0 {level}")
         lines.append(f"R{pin} {pin}_src {pin} 100")
     lines.append("Xload outp outn electrode")
-    lines += [".control", f"tran 20n {STOP:.9g} 0 50n"] + full_scale.guard("the transient did not run to its end") + [
+    # The clock's edges hold the step short around every event, so a longest
+    # step of 250 ns costs nothing there: at tt it moved the settle time by 8 ns
+    # and the glitch by under 0.1 nA against 50 ns, for 10% less time.
+    lines += [".control", f"tran 20n {STOP:.9g} 0 250n"] + full_scale.guard("the transient did not run to its end") + [
               "let iel = i(v.xload.vmeter)", "wrdata wake.txt iel v(wake) v(xdut.xcore.shh) v(vdd)", ".endc", ".end", ""]
     trim.run(env, "wake", "\n".join(lines))
     t, i, wake, gate, vdd = measure.read_table(os.path.join(env["DIR"], "wake.txt"), 4)
