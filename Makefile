@@ -61,20 +61,22 @@ signoff: all
 	  signoff run $$config || exit 1; \
 	done
 
-# each block's shortest bench once at the crossings of the ranges, outside CI;
-# the figures go to build/crossings/ and doc/crossings.md records them
+# every bench once at the crossings of the ranges, outside CI, two benches at a
+# time; the figures go to build/crossings/ and doc/crossings.md records them.
+# The crossing bench is left out, since it makes the crossings itself.
 CROSSINGS := ss,ff_low,ss_rlow,ff_rhigh
-CROSSING_BENCHES := drive_error drive_loop linearity operating_point overload cmfb_loop quiescent powerdown trim wake
+CROSSING_BENCHES := linearity operating_point overload overload_step no_dvdd cmfb_loop drive_loop \
+  quiescent powerdown trim wake biphasic channel model pair drive_error short_switch trim_dac opamp bias
 
 crossings: all layout
 	@mkdir -p build/crossings
-	@for bench in $(CROSSING_BENCHES); do \
-	  case $$bench in trim|wake) samples=2;; *) samples=0;; esac; \
-	  signoff sim signoff/crossings/stim.toml $$bench --corner $(CROSSINGS) --samples $$samples \
-	    >build/crossings/$$bench.log 2>&1; \
-	  grep -E "^(row|$$bench) " build/crossings/$$bench.log \
-	    || { echo "crossings: $$bench gave no figures (build/crossings/$$bench.log)"; exit 1; }; \
-	done
+	@echo $(CROSSING_BENCHES) | tr ' ' '\n' | xargs -P 2 -I BENCH sh -c '\
+	  case BENCH in trim|wake) samples=2;; *) samples=0;; esac; \
+	  signoff sim signoff/crossings/stim.toml BENCH --corner $(CROSSINGS) --samples $$samples \
+	    >build/crossings/BENCH.log 2>&1; \
+	  grep -q "^BENCH " build/crossings/BENCH.log \
+	    || { echo "crossings: BENCH gave no figures (build/crossings/BENCH.log)"; exit 1; }'
+	@grep -h -E "^row " $(CROSSING_BENCHES:%=build/crossings/%.log)
 
 test: unit-test seq-test model-test channel-test signoff
 
