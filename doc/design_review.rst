@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the requirements before design work, and a second review of the plan added cases S1 to S3. A review of the first landed channel, by reading it and by short runs of single benches, added R13 to R20. Each case below names the test or run that covers it.
+The plan was reviewed against the requirements before design work, and a second review of the plan added cases S1 to S3. A review of the first landed channel, by reading it and by short runs of single benches, added R13 to R20, and a review of the signed-off channel added R21 to R41 in the same way. Each case below names the test or run that covers it, or says that it is still open. A row that a case put in front of the design and that the design misses is listed in signoff/pending with its figure.
 
 .. list-table::
    :header-rows: 1
@@ -126,3 +126,108 @@ The plan was reviewed against the requirements before design work, and a second 
      - Minor
      - The larger output sink keeps the output pFET conducting, so the compensation zero stays in the left half plane.
      - drive_loop at every corner.
+   * - R21
+     - Every bench stated at 2 mA scaled VIN by the transfer's temperature law, which gives 1.91 mA at ss, so linearity stopped short of ±2 mA there (0.93% over a true ±2 mA sweep against 0.41% printed).
+     - Serious
+     - Each bench finds the input for ±2 mA (±1 mA for half scale) on the channel at its own corner and sample, by operating points in the same run. Linearity ramps VIN slowly, checks the ramp against operating points at ±1 V, and crops the record to exactly ±2 mA on a grid of 5 mV. A pair drives both phases at the larger of the two inputs, so the channel's asymmetry stays in the figure.
+     - linearity, core, operating_point, channel, biphasic, pair, wake, model, cmfb_loop and drive_loop at every corner; tests/test_measure.py (crop, grid, ramp check).
+   * - R22
+     - The incremental transfer at ss falls from 2.51 to 1.56 mA/V between 1.91 and 2.06 mA, the clamp's knee inside the range.
+     - Serious
+     - Open in the circuit. The knee is now measured.
+     - Own row transfer_knee (dI/dVIN at ±2.2 mA at least 0.9 of the best-fit slope, every corner); pending at ss.
+   * - R23
+     - model_agreement compared the transistors with their own fit at trim code 0, and a flipped trim sign left it unchanged.
+     - Serious
+     - The model bench compares at half scale of both signs at the search's code and at code 16 of each sign, and on the current after release; error_pct is the larger of the two errors.
+     - model_agreement; model_agreement_typical with the planted fault that flips the model's trim sign; tests/test_model.py. model_agreement is pending at ss.
+   * - R24
+     - The biphasic bench's request crossed mid-level on the clock edge, the fastest phase, not the slowest that it claimed.
+     - Minor
+     - SHORT_REQ falls 10 ns after the edge and exactly 5 µs before the first edge of the pair; the bench prints when the short opens.
+     - biphasic (net_charge at every corner).
+   * - R25
+     - Taking the larger one-volt current, doubling it, reading the wrong column, losing the net-charge window's widening or swapping the trim search's sign all passed the tests.
+     - Minor
+     - Tests with known answers, unequal values in both orders and garbled input for each.
+     - tests/test_measure.py, tests/test_trim.py, tests/test_leaves.py, tests/test_bench_decks.py, tests/test_crossing.py.
+   * - R26
+     - A deck could print a figure from the vectors of an earlier analysis after its own had failed.
+     - Minor
+     - Every deck checks that its analysis ran before it prints or writes anything, and stops with an error otherwise.
+     - tests/test_measure.py and tests/test_trim.py run decks whose analysis fails and find no figure.
+   * - R27
+     - The power-down bench ran at trim code 0 and VIN at VMID, not at its worst case.
+     - Minor
+     - It runs with every trim bit high and VIN at VMID + 1 V as well, and gives the larger current.
+     - powerdown_current at ff.
+   * - R28
+     - The switch and DAC figures in the notes came from decks that were never kept.
+     - Minor
+     - Each leaf has its own short bench, fed by its neighbours' levels through source resistance.
+     - Own rows short_on_resistance, trim_dac_dnl (10 samples), opamp_follower_margin and bias_copies at every corner; bias_copies is pending.
+   * - R29
+     - drive_error held at nominal devices only (2.07 to 6.71 mV with mismatch).
+     - Serious
+     - Open in the circuit. The drive is simulated alone with the transconductor's strings as its load, which costs seconds.
+     - drive_error at every corner, own row drive_error_mismatch (10 samples); pending.
+   * - R30
+     - The crossings predated the drawn core, and the common-mode case that failed at ss_rlow and ff_rhigh was kept nowhere.
+     - Minor
+     - Every bench was run again at the crossings on this design (doc/crossings.md). The crossing bench runs at ss and ff with the passives taken to the other extreme.
+     - make crossings; own row cm_error_crossings in CI.
+   * - R31
+     - At ss the nMOS replica loop's controlled sink keeps 0.29 µA, and with IBIAS 5% high the loop rails.
+     - Serious
+     - Open in the circuit. The bench's IBIAS source is cascoded, so 10 µA is 10 µA, and ibias_scale sets it 5% low and high.
+     - Own rows cm_error_bias, headroom_bias, cmfb_stability_bias, cmfb_phase_margin_bias and drive_stability_bias at ss and ff; those that miss are pending.
+   * - R32
+     - Over mismatch the output common mode sits 40 to 272 mV from VMID and the headroom falls under 0.1 V.
+     - Serious
+     - Open in the circuit.
+     - Own rows cm_error_mismatch and headroom_mismatch (10 samples at every corner, from operating points); pending.
+   * - R33
+     - The clamp limits the output device, not the electrode, and a step of VIN to a rail peaks at 4.17 mA at fs.
+     - Serious
+     - Open in the circuit.
+     - Own rows overload_mismatch (10 samples) and overload_step (peak on a step to either rail, real electrode); overload_step is pending.
+   * - R34
+     - With DVDD absent the level shifters hold either state, so the channel can sit awake and open with any trim code.
+     - Serious
+     - Open in the circuit.
+     - Own row dvdd_absent, from all eight starts of the PD, SHORT and trim latches at every corner; pending.
+   * - R35
+     - At ±1 V of input the pMOS cascode leaves saturation at ss, while the datasheet gives ±1 V as the linear range.
+     - Serious
+     - Open in the circuit. The datasheet gives the input for ±2 mA at each corner.
+     - Own row headroom_range at every corner; pending.
+   * - R36
+     - Net charge over mismatch reaches 0.58% at sf, with an 11 µA phase asymmetry.
+     - Minor
+     - Open in the circuit. The mismatch row runs on a pair with PD and SHORT from sources, which costs a third of the sequencer's bench.
+     - Own row net_charge_mismatch (5 samples at every corner) beside net_charge.
+   * - R37
+     - Nodes float in power-down, and several sizing notes beside devices disagree with simulation.
+     - Minor
+     - Open.
+     - Not covered yet.
+   * - R38
+     - The pair-to-cascode nets carry 2.8 mA on 0.4 µm metal3.
+     - Serious
+     - Open.
+     - Not covered yet.
+   * - R39
+     - The guard rings are local interconnect held to their rail by one contact.
+     - Serious
+     - Open.
+     - Not covered yet.
+   * - R40
+     - Nothing checks the common centroid of the drawn pairs.
+     - Minor
+     - Open.
+     - Not covered yet.
+   * - R41
+     - The layout script has become a router, and the layout is mostly wire.
+     - Minor
+     - Open.
+     - Not covered yet.

@@ -269,6 +269,21 @@ class PhaseMargin(unittest.TestCase):
         self.assertAlmostEqual(right[1]["phase_margin_deg"], self.exact(1.0), delta=0.3)
         self.assertTrue(swapped[0] == 1 or abs(swapped[1]["phase_margin_deg"] - self.exact(1.0)) > 5)
 
+    def test_railed_loop_fails_and_names_its_gain(self):
+        f = np.logspace(0, 9, 91)
+        f_good, t_good = self.loop(3.0)
+        with tempfile.TemporaryDirectory() as folder:
+            good = write(zip(f_good, t_good.real, t_good.imag), folder, "good")
+            railed = write(zip(f, 2e-7 * np.ones_like(f), np.zeros_like(f)), folder, "railed")
+            for order in ([good, railed], [railed, good]):
+                out, err = io.StringIO(), io.StringIO()
+                with redirect_stdout(out), redirect_stderr(err):
+                    status = measure.main(["phase-margin"] + order)
+                self.assertEqual(status, 1)
+                self.assertNotIn("phase_margin_deg", out.getvalue())
+                self.assertIn("railed", err.getvalue())
+                self.assertIn("|T| = 2e-07 at 1 Hz", err.getvalue())
+
     def test_worst_in_both_orders(self):
         with tempfile.TemporaryDirectory() as folder:
             paths = []

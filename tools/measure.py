@@ -342,7 +342,12 @@ def main(argv=None):
             margins = []
             for path in args.tables:
                 freq, real, imag = read_table(path, 2)
-                margins.append((phase_margin(freq, real + 1j * imag), path))
+                gain = real + 1j * imag
+                try:
+                    margins.append((phase_margin(freq, gain), path))
+                except MeasureError as error:
+                    # a railed loop has no crossover; its gain at the lowest frequency says how far off it is
+                    raise MeasureError(f"{path}: {error} (|T| = {abs(gain[0]):.3g} at {freq[0]:g} Hz)") from None
             for margin, path in margins:
                 print(f"# {path}: {margin:.2f} deg")
             print(f"phase_margin_deg = {min(margins)[0]:.6g}")
