@@ -31,6 +31,17 @@ One note per design failure met while building the channel, with its cause and f
 - **Sequencer outputs unknown until the second clock edge in every co-simulated bench.** RST_N was held low from the operating point and released at 0.2 µs, before the first rising CLK. d_cosim hands the Verilog no edge at time zero, so the asynchronous reset never fired, and no clock edge fell inside it. PD and SHORT read low from the first rising CLK (0.5 µs), when the start-up hold let go, until 1.5 µs, when the SLEEP state set them, so the channel was briefly awake and open before WAKE. The power-down step at 1.5 µs also made ngspice reject a step after Icarus had advanced past it, and 3 of 50 wake runs stopped on "time reversal in Icarus Shim VPI". The benches now pulse RST_N low at 50 ns, and the wake measurement fails when the switch opens before WAKE. Ten samples at ss then ran without the error, the largest glitch 7.86 µA (wake, ss, extracted core).
 - **Model bench ran the model at its defaults.** The parameters went to iverilog as Python reprs of NumPy floats ("np.float64(...)"), which iverilog rejected as a bad override while still exiting 0, so the first run at tt compared the default model (1.04 %). The bench now writes plain numbers and fails on any error that iverilog prints. The same run then gave 0.47 % at tt (model bench, extracted core).
 
+## Bench failures met
+
+These were faults of the benches, not of the circuit, found when every row was made to measure what it states.
+
+- **Benches stated at 2 mA reached 1.91 mA at ss.** They scaled VIN by a temperature law of the transfer fitted at 27 C, and the corners move Vt as well. Every such bench now finds its input on the channel at its own corner and sample by a secant search on operating points (benches/full_scale.py, and the same search inside the operating-point and loop decks). On a sweep to exactly ±2 mA the nonlinearity at ss reads 0.946% where the old sweep gave 0.41% (linearity, ss, extracted core).
+- **A DC sweep point costs about 2 s.** Every operating point of the channel, and every point of a DC sweep even from its neighbour, falls back to gmin stepping. An op-amp alone sweeps normally once its power-down switches XS4 and XS5, which are off while awake, are taken out, so they are where Newton fails. A 450-point sweep would take 1000 s a corner, so linearity and core ramp VIN at 10 mV/µs instead (5 mV a point) and check the ramp against operating points at ±1 V, within 10 µA. The ramp costs 10 s a corner against 93 s for the old 41-point sweep.
+- **A pair driven at its own input for each phase hid the channel's asymmetry.** Finding the input for +2 mA and for −2 mA separately makes both phases exactly 2 mA at DC, which cancels the very difference that net charge judges. Over four mismatch samples at sf the worst was 0.13% with separate inputs and 0.56% with one (pair bench, extracted core). Both phases of every pair are now driven at one input, the larger of the two.
+- **The bench's IBIAS was 10.3 to 10.5 µA.** The plain pMOS mirror of the fixture copied 10 µA with its output 3 to 4 V below its diode. It is now cascoded and gives 10.000 µA (bias, five corners, schematic), so the rows at IBIAS ±5% are at ±5%.
+- **KLU found another operating point.** With `.option klu` the loop bench at ss failed dynamic gmin stepping, converged by true gmin stepping to a state with the nMOS replica loop railed, and read no margin; the default solver gives 60.8°. Every run keeps ngspice's default solver.
+- **A row's bias parameter did not reach a command bench.** signoff's header for command benches sets a row's `at` value before the project's default of the same parameter, so the default wins; plain decks get the row's value after it. The pair bench writes SIGNOFF_IBIAS_SCALE into its own header. No other command bench has a row at IBIAS ±5%.
+
 ## Drawn schematics
 
 Every leaf is drawn in xschem, and the schematic is the only source of each cell. In stim_gm and stim_cmfb, supplies run along the top and ground along the bottom of every group, and the signal flows from left to right: the attenuator strings driven by VP and VN, then the drive clamp beside the gates it holds, the mute switches, the two cascoded output stacks and OUTP and OUTN. The bias tree, the replica references and the two replica loops sit in a row above, and the power-down switches are grouped on the right. Connections inside a group are wires. Labels are used for the ports, the rails and the nets that run between groups (gates, bias lines, loop nodes). stim_core places the stim_gm and stim_cmfb symbols and is netlisted hierarchically into build/xschem/stim_core.spice. Its loop pins stay separate ports so that the loop benches can break each loop.
