@@ -47,6 +47,17 @@ class Text(unittest.TestCase):
         text = f"before\n{start}\nold\n<!-- END X -->\nafter\n"
         self.assertEqual(datasheet.replace(text, "X", ["new"]), f"before\n{start}\nnew\n<!-- END X -->\nafter\n")
 
+    def test_channel_inputs(self):
+        log = "# trim code 0\n# inputs for +2 mA and -2 mA: 0.7987 V, -0.8123 V; pair driven at +-0.8123 V\n"
+        self.assertEqual(datasheet.channel_inputs(log), (0.7987, -0.8123))
+
+    def test_channel_inputs_missing_garbled_or_swapped_fail(self):
+        for log in ("", "# inputs for +2 mA and -2 mA: 0.79x V, -0.81 V\n",
+                    "# inputs for +2 mA and -2 mA: -0.81 V, 0.79 V\n",
+                    "# inputs for +2 mA and -2 mA: 0.79 V, -0.81 V\n# inputs for +2 mA and -2 mA: 0.79 V, -0.81 V\n"):
+            with self.assertRaises(datasheet.DatasheetError):
+                datasheet.channel_inputs(log)
+
     def test_model_log_missing_figure_fails(self):
         with self.assertRaises(datasheet.DatasheetError):
             datasheet.model_figures("transfer_ma_per_v = 2.5\noffset_ua = 0\n")

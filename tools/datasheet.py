@@ -18,7 +18,10 @@ MODEL_FIGURES = ("transfer_ma_per_v", "offset_ua", "trim_step_ua", "settle_us", 
 
 # where each row's figure comes from, by the bench that prints it
 SOURCES = {"core": "extracted core alone", "model": "model against extracted core", "sequencer_bench": "RTL and model in Icarus",
-           "sequencer_flow": "routed layout"}
+           "sequencer_flow": "routed layout", "drive_error": "stim_drive schematic alone",
+           "short_switch": "stim_short schematic alone", "trim_dac": "stim_trim_dac schematic alone",
+           "opamp": "stim_opamp schematic alone", "bias": "stim_bias schematic alone",
+           "crossing": "extracted core, other leaves schematic, passives crossed"}
 DEFAULT_SOURCE = "extracted core, other leaves schematic"
 
 
@@ -76,6 +79,20 @@ def model_figures(text):
         raise DatasheetError("the model bench's log lacks a figure or has a garbled one") from None
 
 
+def channel_inputs(text):
+    """Inputs (V) for +2 mA and -2 mA that the channel bench found, from its log."""
+    found = re.findall(r"^# inputs for \+2 mA and -2 mA: (\S+) V, (\S+) V", text, re.M)
+    if len(found) != 1:
+        raise DatasheetError("the channel bench's log gives its inputs for +-2 mA not once")
+    try:
+        positive, negative = float(found[0][0]), float(found[0][1])
+    except ValueError:
+        raise DatasheetError("the channel bench's log has a garbled input") from None
+    if not positive > 0 > negative:
+        raise DatasheetError(f"the channel bench's inputs {positive:g} V and {negative:g} V do not straddle VMID")
+    return positive, negative
+
+
 def limit_text(row):
     if "min" in row:
         return f"≥ {row['min']:g}"
@@ -95,13 +112,16 @@ def electrical(rows, table):
     return lines
 
 
-def transfer(models):
-    lines = ["| Corner | Transfer (mA/V) | Offset at code 0 (µA) | Trim step at the electrode (µA) | Release settling (µs) |"
-             " Model error at half scale (%) |", "|---|---|---|---|---|---|"]
+def transfer(models, inputs):
+    lines = ["| Corner | Input for +2 mA (V) | Input for −2 mA (V) | Transfer (mA/V) | Offset at code 0 (µA) |"
+             " Trim step at the electrode (µA) | Release settling (µs) | Model error (%) |",
+             "|---|---|---|---|---|---|---|---|"]
     for corner in CORNERS:
         figures = models[corner]
-        lines.append(f"| {corner} | {figures['transfer_ma_per_v']:.4g} | {figures['offset_ua']:.2g} |"
-                     f" {figures['trim_step_ua']:.3g} | {figures['settle_us']:.3g} | {figures['error_pct']:.2g} |")
+        positive, negative = inputs[corner]
+        lines.append(f"| {corner} | {positive:.3f} | {negative:.3f} | {figures['transfer_ma_per_v']:.4g} |"
+                     f" {figures['offset_ua']:.2g} | {figures['trim_step_ua']:.3g} | {figures['settle_us']:.3g} |"
+                     f" {figures['error_pct']:.2g} |")
     return lines
 
 
@@ -127,18 +147,19 @@ def main(argv=None):
         core_rows = rows_from([os.path.join(ROOT, "signoff/stim_core.limits.toml")])
         table.update(worst_by_corner(read_values(os.path.join(args.core_spec, "values.csv")), core_rows))
         rows += core_rows
-        models = {}
+        models, inputs = {}, {}
         for corner in CORNERS:
-            path = os.path.join(args.spec, "model", corner, "command.log")
-            try:
-                with open(path) as handle:
-                    models[corner] = model_figures(handle.read())
-            except OSError:
-                raise DatasheetError(f"{path} is missing") from None
+            for bench, parse, kept in (("model", model_figures, models), ("channel", channel_inputs, inputs)):
+                path = os.path.join(args.spec, bench, corner, "command.log")
+                try:
+                    with open(path) as handle:
+                        kept[corner] = parse(handle.read())
+                except OSError:
+                    raise DatasheetError(f"{path} is missing") from None
         with open(args.datasheet) as handle:
             text = handle.read()
         text = replace(text, "ELECTRICAL", electrical(rows, table))
-        text = replace(text, "TRANSFER", transfer(models))
+        text = replace(text, "TRANSFER", transfer(models, inputs))
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

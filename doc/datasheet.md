@@ -44,7 +44,8 @@ Every figure below names the run that made it. Runs of the channel simulate stim
 | Temperature | 0 | 27 | 85 | °C |
 | IBIAS | | 10 | | µA |
 | CLK | | 1 | | MHz |
-| VIN − VMID, linear range | −1 | | 1 | V |
+| VIN − VMID, accepted | −1 | | 1 | V |
+| VIN − VMID, linear range | | the input for ±2 mA at the corner (transfer table) | | V |
 | Electrode | | 1 kΩ in series with 1 µF, 100 pF from each lead to VSS | | |
 
 The five corners that every figure is taken at are tt (5.0 V, 27 °C), ss (4.5 V, 0 °C), ff (5.5 V, 85 °C), sf (4.5 V, 85 °C) and fs (5.5 V, 0 °C), with the passives (res_high_po and MIM) at their typical corner at tt, high at ss and fs, and low at ff and sf.
@@ -87,7 +88,7 @@ Worst figure at each corner from the CI run of .ci/run on a clean clone (`signof
 
 ## Transfer
 
-The output current is set by the output pairs' square-law currents, which subtract, so the transfer follows √K of the output devices and falls with temperature as their mobility does. The benches that are stated at 2 mA scale VIN as 0.80 V × (T / 300.15 K)^0.9, which reaches 0.94 V at 85 °C. The model bench measures the transfer at each corner as the best-fit slope of a ±2 mA sweep at trim code 0, and the table below is what it gives the model.
+The output current is set by the output pairs' square-law currents, which subtract, so the transfer follows √K of the output devices and falls with temperature as their mobility does, while the corners move Vt. The linear range is therefore stated as the input for ±2 mA at each corner, which the channel bench finds on the untrimmed channel at the corner (first two columns). Beyond it, up to ±1 V, the channel accepts the input, but the headroom of the output stacks at ±1 V is a row of its own. Every bench that is stated at a current finds its input the same way, on its own run. The model bench measures the transfer at each corner as the best-fit slope of the channel over exactly ±2 mA, and the table gives what it hands the model.
 
 <!-- GENERATED TRANSFER: tools/datasheet.py writes this table from a whole signoff run -->
 | Corner | Transfer (mA/V) | Offset at code 0 (µA) | Trim step at the electrode (µA) | Release settling (µs) | Model error at half scale (%) |
@@ -152,7 +153,7 @@ rtl/stim_channel_model.sv is a real-number model of the output current for chip 
 - The settling is first order and reaches 1 % in SETTLE after a release or a step of VIN.
 - IOUT is zero at once while PD or SHORT is high, or unknown.
 
-The model bench gives its parameters at each corner (the transfer table) and compares it with the transistors at half scale of each sign with the trim found by the search (model agreement row). The electrode itself, and the discharge of the blocking capacitor through the short, are outside the model.
+The model bench gives its parameters at each corner (the transfer table) and compares the model with the transistors at half scale (±1 mA) of both signs, at the code that the trim search finds and at code 16 with each sign, and on the current after release. The model agreement row is the larger of the two errors. The electrode itself, and the discharge of the blocking capacitor through the short, are outside the model.
 
 ## Layout
 
