@@ -33,6 +33,34 @@ class Worst(unittest.TestCase):
             datasheet.worst_by_corner([line("glitch", "tt", "3.x")], ROWS)
 
 
+class Results(unittest.TestCase):
+    def test_worst_and_place_in_both_orders(self):
+        for order in (("tt", 3.0, "ss sample 2", 9.0), ("ss sample 2", 9.0, "tt", 3.0)):
+            values = [line("glitch", order[0], str(order[1])), line("glitch", order[2], str(order[3])),
+                      line("margin", "ff", "61"), line("margin", "sf ibias_scale=1.05", "48")]
+            self.assertEqual(datasheet.worst_with_place(values, ROWS),
+                             {"glitch": (9.0, "ss sample 2"), "margin": (48.0, "sf ibias_scale=1.05")})
+
+    def test_pending_rows(self):
+        text = "# comment\n\nstim:spec:glitch  9 uA\nstim_core:spec:core  3%\ncore-layout  not drawn\nstim:faults:x  y\n"
+        self.assertEqual(datasheet.pending_rows(text), {"glitch", "core"})
+
+    def test_status_of_each_row(self):
+        rows = ROWS + [{"name": "knee", "figure": "linearity.knee", "min": 0.9, "about": "Knee"},
+                       {"name": "spread", "figure": "trim.untrimmed_ua", "unit": "uA", "stretch": True, "about": "Spread"}]
+        worst = {"glitch": (25.0, "fs"), "margin": (55.0, "ss"), "spread": (20.0, "tt sample 3")}
+        table = "\n".join(datasheet.results(rows, worst, {"glitch", "knee"}))
+        self.assertIn("| glitch | ≤ 20 uA | 25 uA | fs |", table)
+        self.assertIn("missed, pending |", table.splitlines()[2])
+        self.assertTrue(table.splitlines()[3].endswith("| met |"))
+        self.assertIn("| knee | ≥ 0.9  | no figure |", table)
+        self.assertTrue(table.splitlines()[5].endswith("| reported |"))
+
+    def test_missed_row_not_pending_is_plain_missed(self):
+        table = datasheet.results(ROWS[:1], {"glitch": (25.0, "fs")}, set())
+        self.assertTrue(table[2].endswith("| missed |"))
+
+
 class Text(unittest.TestCase):
     def test_limit_text(self):
         self.assertEqual(datasheet.limit_text(ROWS[0]), "≤ 20")

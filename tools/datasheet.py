@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Fill the generated tables of doc/datasheet.md from a whole `signoff run`.
+"""Fill the generated tables of doc/datasheet.md and README.md from a whole `signoff run`.
 
 datasheet.py [SPEC] reads SPEC/values.csv and the model bench's logs under
 SPEC (default build/signoff/stim/spec), and the core's values.csv of its own
@@ -58,6 +58,65 @@ def worst_by_corner(values, rows):
         else:
             kept[corner] = min(kept[corner], number) if bound[name] == "min" else max(kept[corner], number)
     return table
+
+
+def worst_with_place(values, rows):
+    """{row: (worst value, where)} over every corner, sample and condition."""
+    bound = {row["name"]: ("min" if "min" in row else "max") for row in rows}
+    worst = {}
+    for line in values:
+        name, where = line["row"], line["where"]
+        if name not in bound:
+            continue
+        try:
+            number = float(line["value"])
+        except ValueError:
+            raise DatasheetError(f"values.csv: {name} at {where} is not a number: {line['value']!r}") from None
+        if name not in worst or (number < worst[name][0] if bound[name] == "min" else number > worst[name][0]):
+            worst[name] = (number, where)
+    return worst
+
+
+def pending_rows(text):
+    """Row names listed in signoff/pending as NAME:spec:ROW."""
+    names = set()
+    for line in text.splitlines():
+        line = line.strip()
+        if not line or line.startswith("#"):
+            continue
+        parts = line.split()[0].split(":")
+        if len(parts) == 3 and parts[1] == "spec":
+            names.add(parts[2])
+    return names
+
+
+def results(rows, worst, pending):
+    """The README's table: each row's worst figure, where it fell, what was simulated and whether it is met."""
+    lines = ["| Row | Limit | Worst | Where | Simulated | Status |", "|---|---|---|---|---|---|"]
+    for row in rows:
+        bench = row["figure"].split(".")[0]
+        if row["name"] in worst:
+            value, where = worst[row["name"]]
+            figure = f"{value:.4g} {row.get('unit', '')}".strip()
+            if "min" in row:
+                met = value >= row["min"]
+            else:
+                met = "max" not in row or value <= row["max"]
+        else:
+            figure, where, met = "no figure", "", False
+        if row.get("stretch") and "min" not in row and "max" not in row:
+            status = "reported"
+        elif met:
+            status = "met"
+        elif row.get("stretch"):
+            status = "stretch, missed"
+        elif row["name"] in pending:
+            status = "missed, pending"
+        else:
+            status = "missed"
+        lines.append(f"| {row['name']} | {limit_text(row)} {row.get('unit', '')} | {figure} | {where} |"
+                     f" {SOURCES.get(bench, DEFAULT_SOURCE)} | {status} |")
+    return lines
 
 
 def read_values(path):
@@ -140,13 +199,20 @@ def main(argv=None):
     parser.add_argument("spec", nargs="?", default=os.path.join(ROOT, "build/signoff/stim/spec"))
     parser.add_argument("--core-spec", default=os.path.join(ROOT, "build/signoff/stim_core/spec"))
     parser.add_argument("--datasheet", default=os.path.join(ROOT, "doc/datasheet.md"))
+    parser.add_argument("--readme", default=os.path.join(ROOT, "README.md"))
     args = parser.parse_args(argv)
     try:
         rows = rows_from([os.path.join(ROOT, "signoff/stim.limits.toml"), os.path.join(ROOT, "signoff/stim.toml")])
-        table = worst_by_corner(read_values(os.path.join(args.spec, "values.csv")), rows)
+        values = read_values(os.path.join(args.spec, "values.csv"))
+        core_values = read_values(os.path.join(args.core_spec, "values.csv"))
+        table = worst_by_corner(values, rows)
         core_rows = rows_from([os.path.join(ROOT, "signoff/stim_core.limits.toml")])
-        table.update(worst_by_corner(read_values(os.path.join(args.core_spec, "values.csv")), core_rows))
+        table.update(worst_by_corner(core_values, core_rows))
+        worst = worst_with_place(values, rows)
+        worst.update(worst_with_place(core_values, core_rows))
         rows += core_rows
+        with open(os.path.join(ROOT, "signoff/pending")) as handle:
+            pending = pending_rows(handle.read())
         models, inputs = {}, {}
         for corner in CORNERS:
             for bench, parse, kept in (("model", model_figures, models), ("channel", channel_inputs, inputs)):
@@ -160,11 +226,15 @@ def main(argv=None):
             text = handle.read()
         text = replace(text, "ELECTRICAL", electrical(rows, table))
         text = replace(text, "TRANSFER", transfer(models, inputs))
+        with open(args.readme) as handle:
+            readme = replace(handle.read(), "RESULTS", results(rows, worst, pending))
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
     with open(args.datasheet, "w") as handle:
         handle.write(text)
+    with open(args.readme, "w") as handle:
+        handle.write(readme)
     return 0
 
 
