@@ -28,6 +28,7 @@ def transfer(runs, target):
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
     for corner in CORNERS:
         _, vin, current, _ = measure.read_table(run_file(runs, "linearity", corner, "linearity.txt"), 3)
+        vin, current = measure.crop(vin, current)
         slope, offset = np.polyfit(vin, current, 1)
         upper.plot(vin, current * 1e3, label=corner, linewidth=1)
         lower.plot(vin, 100 * (current - (slope * vin + offset)) / measure.FULL_SCALE_A, label=corner, linewidth=1)
