@@ -54,12 +54,24 @@ plots: all layout plot-tools channel layout-plot
 	signoff sim signoff/stim.toml cmfb_loop --corner ss
 	$(PYTHON) tools/plot_datasheet.py build/signoff doc
 
-# every configuration in signoff/, whole
+# every configuration in signoff/, whole, side by side: the drawn core's DRC and
+# LVS run on one core each, so they overlap the channel's runs instead of following
+# them. Each log is printed when both are done; either verdict of FAIL fails the target.
 signoff: all
+	@mkdir -p build
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  signoff run $$config || exit 1; \
-	done
+	  name=$$(basename $$config .toml); \
+	  ( signoff run $$config >build/signoff-$$name.log 2>&1; echo $$? >build/signoff-$$name.status ) & \
+	done; wait; \
+	status=0; \
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  name=$$(basename $$config .toml); \
+	  cat build/signoff-$$name.log; \
+	  [ "$$(cat build/signoff-$$name.status)" = 0 ] || status=1; \
+	done; \
+	exit $$status
 
 # every bench once at the crossings of the ranges, outside CI, two benches at a
 # time; the figures go to build/crossings/ and doc/crossings.md records them.
