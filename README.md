@@ -12,12 +12,10 @@ alder-stim is one charge-balanced biphasic current channel for an implantable ne
 
 ## Results
 
-RESULTS_INTRO
+The table below is written by tools/datasheet.py from a whole `signoff run` of both configurations. Until the next CI run fills it, the figures of this design are those of single-bench runs quoted in signoff/pending and doc/crossings.md.
 
 <!-- GENERATED RESULTS: tools/datasheet.py writes this table from a whole signoff run -->
 <!-- END RESULTS -->
-
-RESULTS_AFTER
 
 ![electrode current, channel bench at tt](doc/channel_tt.png)
 
@@ -25,7 +23,7 @@ RESULTS_AFTER
 
 ## Cost of the CI run
 
-COST
+Not yet measured on this design.
 
 ## Commands
 
