@@ -89,6 +89,25 @@ def crossing(drive, current, target):
     return float(np.interp(target, current, drive))
 
 
+def half_scale(drive, current):
+    """Transfer (A/V), the inputs for +-1 mA and the reason for a fallback, from the sweep.
+
+    A channel that does not reach +-2 mA, or whose current does not rise over
+    the sweep, cannot be fitted over exactly +-2 mA. The model is then given the
+    whole sweep's best-fit line and compared where that line gives +-1 mA, so
+    the bench still prints how far model and transistors disagree.
+    """
+    try:
+        slope = transfer(drive, current)
+        return slope, {"plus": crossing(drive, current, HALF_SCALE), "minus": crossing(drive, current, -HALF_SCALE)}, ""
+    except trim.BenchError as reason:
+        slope, offset = np.polyfit(np.asarray(drive, float), np.asarray(current, float), 1)
+        if not slope > 0:
+            raise trim.BenchError(f"{reason}, and the best-fit line of the sweep does not rise") from None
+        inputs = {"plus": (HALF_SCALE - offset) / slope, "minus": (-HALF_SCALE - offset) / slope}
+        return float(slope), {side: float(value) for side, value in inputs.items()}, str(reason)
+
+
 def parse_points(name, text, labels):
     """Currents (A) printed as `point ROLE INPUT VALUE`, one for each label."""
     found = {}
@@ -247,8 +266,7 @@ def main():
         untrimmed, plus, minus = trim.trim_range(env)
         code, sign, left = trim.search_from(env, untrimmed, plus, minus)
         drive, current = sweep(env, code, sign)
-        slope = transfer(drive, current)
-        inputs = {"plus": crossing(drive, current, HALF_SCALE), "minus": crossing(drive, current, -HALF_SCALE)}
+        slope, inputs, fallback = half_scale(drive, current)
         codes = roles(code, sign)
         transistors = static(env, codes, inputs)
         trace = release(env, code, sign, inputs["plus"])
@@ -263,6 +281,8 @@ def main():
     except (trim.BenchError, measure.MeasureError) as failure:
         print(f"model: {failure}", file=sys.stderr)
         return 1
+    if fallback:
+        print(f"# {fallback}: the model takes the whole sweep's best-fit line")
     print(f"# trim code {code}, sign {sign}, offset left {left * 1e6:.3f} uA;"
           f" inputs {inputs['plus']:.4f} V and {inputs['minus']:.4f} V for +-1 mA")
     for role, (role_code, role_sign) in codes.items():

@@ -66,6 +66,31 @@ class Transfer(unittest.TestCase):
             model.transfer(self.drive, 1.5e-3 * self.drive)
 
 
+class HalfScale(unittest.TestCase):
+    drive = np.round(np.arange(-1.0, 1.0001, 0.2), 9)
+
+    def test_healthy_sweep_uses_the_crossings(self):
+        slope, inputs, fallback = model.half_scale(self.drive, 2.5e-3 * self.drive + 50e-6)
+        self.assertAlmostEqual(slope, 2.5e-3, delta=1e-12)
+        self.assertAlmostEqual(inputs["plus"], 0.38, delta=1e-9)
+        self.assertAlmostEqual(inputs["minus"], -0.42, delta=1e-9)
+        self.assertEqual(fallback, "")
+
+    def test_stuck_half_falls_back_to_the_sweep_line(self):
+        # the negative half stuck at -0.14 mA, as with a starved op-amp sink
+        current = np.where(self.drive < 0, -0.14e-3, 1.2e-3 * self.drive)
+        slope, offset = np.polyfit(self.drive, current, 1)
+        found, inputs, fallback = model.half_scale(self.drive, current)
+        self.assertAlmostEqual(found, slope, delta=1e-12)
+        self.assertAlmostEqual(inputs["minus"], (-1e-3 - offset) / slope, delta=1e-9)
+        self.assertLess(inputs["minus"], -1.0)
+        self.assertIn("rise", fallback)
+
+    def test_falling_sweep_fails(self):
+        with self.assertRaises(trim.BenchError):
+            model.half_scale(self.drive, -2.5e-3 * self.drive)
+
+
 class Crossing(unittest.TestCase):
     drive = np.round(np.arange(-1.0, 1.0001, 0.2), 9)
 
