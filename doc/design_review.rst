@@ -205,7 +205,7 @@ The plan was reviewed against the requirements before design work, and a second 
      - Net charge over mismatch reaches 0.58% at sf, with an 11 µA phase asymmetry.
      - Minor
      - Open in the circuit. The mismatch row runs on a pair with PD and SHORT from sources, which costs a third of the sequencer's bench.
-     - Own row net_charge_mismatch (5 samples at every corner) beside net_charge.
+     - Own row net_charge_mismatch (5 samples at every corner) beside net_charge; pending at ss (3.19%).
    * - R37
      - Nodes float in power-down, and several sizing notes beside devices disagree with simulation.
      - Minor

@@ -12,10 +12,65 @@ alder-stim is one charge-balanced biphasic current channel for an implantable ne
 
 ## Results
 
-The table below is written by tools/datasheet.py from a whole `signoff run` of both configurations. Until the next CI run fills it, the figures of this design are those of single-bench runs quoted in signoff/pending and doc/crossings.md.
+Figures from the CI run of .ci/run on a clean clone of commit 0ff9804 (24 min 9 s of wall time on 8 cores): `signoff run` of signoff/stim.toml ends in SIGNOFF OPEN, and of signoff/stim_core.toml in SIGNOFF OPEN, each with only rows on signoff/pending failing, so the channel is not signed off. Each row's worst figure is over the five corners (tt, ss, ff, sf, fs), its mismatch samples and its bias and latch conditions, with where it fell. stim_core (the transconductor and CMFB) is simulated from the netlist extracted from its layout in every row of the channel; stim_opamp, stim_bias, stim_short and stim_trim_dac are schematics with estimated wire loads, and the leaf rows simulate their leaf alone. The table is written by tools/datasheet.py from that run; the datasheet (doc/datasheet.md) gives every row at each corner.
 
 <!-- GENERATED RESULTS: tools/datasheet.py writes this table from a whole signoff run -->
+| Row | Limit | Worst | Where | Simulated | Status |
+|---|---|---|---|---|---|
+| nonlinearity | ≤ 1.5 % | 2.846 % | ss | extracted core, other leaves schematic | missed, pending |
+| nonlinearity_stretch | ≤ 0.75 % | 2.846 % | ss | extracted core, other leaves schematic | stretch, missed |
+| offset_trimmed | ≤ 5 uA | 1.247 uA | ss sample 5 | extracted core, other leaves schematic | met |
+| offset_untrimmed | reported uA | 26.14 uA | fs sample 2 | extracted core, other leaves schematic | reported |
+| net_charge | ≤ 1 % | 0.1196 % | sf | extracted core, other leaves schematic | met |
+| wake_time | ≤ 20 us | 15.71 us | ss | extracted core, other leaves schematic | met |
+| wake_glitch | ≤ 20 uA | 3.586 uA | fs | extracted core, other leaves schematic | met |
+| powerdown_current | ≤ 2 uA | 0.03822 uA | ff | extracted core, other leaves schematic | met |
+| quiescent_current | ≤ 4 mA | 3.561 mA | tt | extracted core, other leaves schematic | met |
+| cmfb_phase_margin | ≥ 50 deg | 60.77 deg | ss | extracted core, other leaves schematic | met |
+| channel_typical | ≤ 5 % | 0.07363 % | tt | extracted core, other leaves schematic | met |
+| channel | ≤ 15 % | 0.1514 % | ss | extracted core, other leaves schematic | met |
+| cmfb_stability | ≥ 45 deg | 58.44 deg | ff | extracted core, other leaves schematic | met |
+| drive_stability | ≥ 45 deg | 76.93 deg | ff | extracted core, other leaves schematic | met |
+| model_agreement | ≤ 2 % | 2.77 % | ss | model against extracted core | missed, pending |
+| sequencer_bench | ≤ 0  | 0 | tt | RTL and model in Icarus | met |
+| sequencer_reset | ≤ 0  | 0 | tt | RTL and model in Icarus | met |
+| sequencer_setup_slack | ≥ 0 ns | 797.2 ns | tt | routed layout | met |
+| sequencer_hold_slack | ≥ 0 ns | 0.1581 ns | tt | routed layout | met |
+| sequencer_route | ≤ 0  | 0 | tt | routed layout | met |
+| one_volt_current | ≥ 2 mA | 2.133 mA | sf | extracted core, other leaves schematic | met |
+| headroom | ≥ 0.1 V | 0.1915 V | sf | extracted core, other leaves schematic | met |
+| overload | ≤ 3 mA | 2.76 mA | fs | extracted core, other leaves schematic | met |
+| cm_error | ≤ 20 mV | 14.47 mV | sf | extracted core, other leaves schematic | met |
+| wake_glitch_mismatch | ≤ 20 uA | 12.53 uA | fs sample 2 | extracted core, other leaves schematic | met |
+| model_agreement_typical | ≤ 2 % | 1.632 % | tt | model against extracted core | met |
+| drive_error | ≤ 2 mV | 0.8298 mV | ff | stim_drive schematic alone | met |
+| cm_error_crossings | ≤ 20 mV | 13.78 mV | ff | extracted core, other leaves schematic, passives crossed | met |
+| drive_error_mismatch | ≤ 2 mV | 8.423 mV | ff sample 7 | stim_drive schematic alone | missed, pending |
+| short_on_resistance | ≤ 50 Ohm | 30.08 Ohm | sf | stim_short schematic alone | met |
+| trim_dac_dnl | ≤ 0.5 LSB | 0.1753 LSB | ss sample 5 | stim_trim_dac schematic alone | met |
+| opamp_follower_margin | ≥ 45 deg | 75.47 deg | ff | stim_opamp schematic alone | met |
+| bias_copies | ≤ 5 % | 8.457 % | fs | stim_bias schematic alone | missed, pending |
+| cm_error_mismatch | ≤ 20 mV | 230.7 mV | fs sample 3 | extracted core, other leaves schematic | missed, pending |
+| headroom_mismatch | ≥ 0.1 V | 0.01496 V | sf sample 3 | extracted core, other leaves schematic | missed, pending |
+| headroom_range | ≥ 0.1 V | 0.02861 V | ss | extracted core, other leaves schematic | missed, pending |
+| cm_error_bias | ≤ 20 mV | 96.08 mV | ss ibias_scale=1.05 | extracted core, other leaves schematic | missed, pending |
+| headroom_bias | ≥ 0.1 V | 0.1925 V | ss ibias_scale=0.95 | extracted core, other leaves schematic | met |
+| cmfb_stability_bias | ≥ 45 deg | no figure |  | extracted core, other leaves schematic | missed, pending |
+| cmfb_phase_margin_bias | ≥ 50 deg | no figure |  | extracted core, other leaves schematic | missed, pending |
+| drive_stability_bias | ≥ 45 deg | 75.62 deg | ff ibias_scale=0.95 | extracted core, other leaves schematic | met |
+| overload_mismatch | ≤ 3 mA | 2.919 mA | fs sample 3 | extracted core, other leaves schematic | met |
+| overload_step | ≤ 3 mA | 4.14 mA | fs | extracted core, other leaves schematic | missed, pending |
+| dvdd_absent | ≤ 1 uA | 82.31 uA | fs pd_latch=0 short_latch=0 trim_latch=1 | extracted core, other leaves schematic | missed, pending |
+| net_charge_mismatch | ≤ 1 % | 3.188 % | ss sample 2 | extracted core, other leaves schematic | missed, pending |
+| transfer_knee | ≥ 0.9  | 0.3567 | ss | extracted core, other leaves schematic | missed, pending |
+| core_nonlinearity | ≤ 1.5 % | 5.679 % | ss | extracted core alone | missed, pending |
 <!-- END RESULTS -->
+
+Fifteen rows are missed and stand on signoff/pending with their figures, three of them locked rows of the specification: nonlinearity at ss (2.85% against 1.5%), model agreement at ss (2.77% against 2%) and the core alone at ss (5.68% against 1.5%). All three come from the drive clamp, whose knee lies inside the ±2 mA range at slow devices and cold (incremental transfer at −2.2 mA 0.36 of the best-fit slope). It showed once every bench found its own input for ±2 mA and the bench's IBIAS source gave exactly 10 µA; the former benches scaled the input by a temperature law and fed 10.3 to 10.5 µA. The own rows that the review of the signed-off channel added miss where the review found them: the output common mode and headroom over mismatch, the pMOS cascode at ±1 V of input, the nMOS replica loop with IBIAS 5% high at ss (a railed loop, so its two margin rows have no figure), the op-amps' error over mismatch, the bias copies, the clamp on a step of VIN to a rail, a start with DVDD absent, and net charge over mismatch at ss. The stretch row is missed at ss.
+
+The untrimmed offset spreads from 0.09 to 26.1 µA over the 50 samples of the trim rows. stim_core is clean in DRC, matches in LVS and has an area of 221,660 µm². Five planted faults are caught in the same run: a bias mirror drawn ten times wide (quiescent current), an op-amp output sink drawn at its tail's size and a model that takes the trim sign the wrong way round (both the model's agreement at tt), a dummy gate on a signal net in the core's layout (LVS) and a sequencer that powers down on the same edge as it shorts (sequencer bench). Every bench was also run at the crossings of the ranges on this design (doc/crossings.md), and the records on the model (trim over every code, a 1000-pair train) are in doc/records.md.
+
+The transfer is 2.46 mA/V at tt and falls with temperature as the output pair's mobility does, while the corners move Vt, so the input for ±2 mA differs at each corner; the datasheet's transfer table gives it, as found on the channel by the channel bench. With ±1 V in, the electrode carries at least 2.13 mA (sf). SHORT_REQ must fall at least 5 µs before the first edge of a pulse (3 clock cycles of synchroniser and register plus 2 µs of release).
 
 ![electrode current, channel bench at tt](doc/channel_tt.png)
 
@@ -23,7 +78,36 @@ The table below is written by tools/datasheet.py from a whole `signoff run` of b
 
 ## Cost of the CI run
 
-Not yet measured on this design.
+The CI run of commit 0ff9804 took 24 min 9 s of wall time on 8 cores. `make test` first builds the netlists, the layout and the sequencer (about 1 min), runs the own tests (161 Python tests in 2 s, the sequencer bench and the model's Icarus test) and the channel test at tt (24 s), then runs both configurations side by side: the channel's (stim.toml) took 22 min 2 s for its rows and 93 s for its four faults, and the drawn core's (stim_core.toml) 1 min 47 s for DRC, LVS, extraction, its row and its fault, inside the channel's run.
+
+Each row below sums the wall time of every run of that bench in the channel's configuration, from the times of the files in its run folder. The runs share the 8 cores, so each is slower than it would be alone; the sum is 171 minutes of runs in 22 minutes of the rows' stage. The wake runs over mismatch are the largest part, because each is a trim search, a search for ±1 mA and an 81 µs transient under the co-simulated sequencer.
+
+| Bench | Runs | Seconds, all runs | Share |
+|---|---|---|---|
+| wake | 55 | 3,847 | 38% |
+| operating_point | 59 | 958 | 9% |
+| cmfb_loop | 9 | 828 | 8% |
+| trim | 50 | 827 | 8% |
+| pair | 25 | 807 | 8% |
+| channel | 5 | 568 | 6% |
+| biphasic | 5 | 504 | 5% |
+| drive_loop | 9 | 414 | 4% |
+| overload | 55 | 366 | 4% |
+| model | 5 | 305 | 3% |
+| no_dvdd | 40 | 230 | 2% |
+| drive_error | 55 | 224 | 2% |
+| linearity | 5 | 117 | 1% |
+| trim_dac | 50 | 94 | 1% |
+| sequencer_flow | 1 | 68 | 1% |
+| overload_step | 5 | 54 | 1% |
+| quiescent | 1 | 14 | 0% |
+| powerdown | 1 | 14 | 0% |
+| crossing | 2 | 7 | 0% |
+| short_switch | 5 | 4 | 0% |
+| opamp | 5 | 2 | 0% |
+| bias | 5 | 2 | 0% |
+| sequencer_bench | 1 | 1 | 0% |
+| all benches | 453 | 10,255 | |
 
 ## Commands
 

@@ -52,38 +52,58 @@ The five corners that every figure is taken at are tt (5.0 V, 27 °C), ss (4.5 V
 
 ## Electrical characteristics
 
-Worst figure at each corner from the CI run of .ci/run on a clean clone (`signoff run` of signoff/stim.toml and signoff/stim_core.toml, both SIGNOFF PASS). Rows with mismatch give the worst of their ten samples at that corner. A dash means the row is judged at other corners only. The last column says what was simulated.
+Worst figure at each corner from the CI run of .ci/run on a clean clone of commit 0ff9804 (`signoff run` of signoff/stim.toml and signoff/stim_core.toml, both SIGNOFF OPEN). Rows with mismatch give the worst of their samples at that corner, and rows at IBIAS ±5% or over the latch starts the worst of those conditions. A dash means the row is judged at other corners only, or gave no figure there (the CM loop with IBIAS 5% high at ss, whose nMOS replica loop is railed). Rows that miss their limit are listed, with their reasons, in signoff/pending, and the channel is not signed off while any of them stands. The last column says what was simulated.
 
 <!-- GENERATED ELECTRICAL: tools/datasheet.py writes this table from a whole signoff run -->
 | Row | Limit | Unit | tt | ss | ff | sf | fs | From |
 |---|---|---|---|---|---|---|---|---|
-| Nonlinearity over a ±2 mA differential sweep, from the best-fit line, in % of 2 mA, on the extracted core | ≤ 1.5 | % | 0.4453 | 0.4055 | 0.6405 | 0.6041 | 0.4419 | extracted core, other leaves schematic |
-| Nonlinearity over a ±2 mA differential sweep, stretch goal, on the extracted core | ≤ 0.75 | % | 0.4453 | 0.4055 | 0.6405 | 0.6041 | 0.4419 | extracted core, other leaves schematic |
-| Differential output offset after trim, every corner and mismatch sample | ≤ 5 | uA | 1.274 | 1.175 | 1.33 | 1.303 | 1.343 | extracted core, other leaves schematic |
-| Differential output offset before trim, reported as its spread | reported | uA | 20.41 | 16.48 | 23.53 | 15.17 | 26.66 | extracted core, other leaves schematic |
-| Net charge of a 2 mA, 100 us biphasic pair after trim, in % of one phase's charge | ≤ 1 | % | 0.1017 | 0.1022 | 0.09495 | 0.1227 | 0.09493 | extracted core, other leaves schematic |
-| Wake-up from power-down to within 1% of final current | ≤ 20 | us | 15.63 | 15.72 | 15.59 | 15.62 | 15.67 | extracted core, other leaves schematic |
-| Largest electrode current glitch during wake-up and sleep | ≤ 20 | uA | 2.894 | 3.304 | 2.224 | 2.025 | 3.695 | extracted core, other leaves schematic |
+| Nonlinearity over a ±2 mA differential sweep, from the best-fit line, in % of 2 mA, on the extracted core | ≤ 1.5 | % | 0.5311 | 2.846 | 0.6275 | 0.6636 | 0.5236 | extracted core, other leaves schematic |
+| Nonlinearity over a ±2 mA differential sweep, stretch goal, on the extracted core | ≤ 0.75 | % | 0.5311 | 2.846 | 0.6275 | 0.6636 | 0.5236 | extracted core, other leaves schematic |
+| Differential output offset after trim, every corner and mismatch sample | ≤ 5 | uA | 1.232 | 1.247 | 1.029 | 1.233 | 1.085 | extracted core, other leaves schematic |
+| Differential output offset before trim, reported as its spread | reported | uA | 20.13 | 16.68 | 23.15 | 15.04 | 26.14 | extracted core, other leaves schematic |
+| Net charge of a 2 mA, 100 us biphasic pair after trim, in % of one phase's charge | ≤ 1 | % | 0.1017 | 0.09469 | 0.09209 | 0.1196 | 0.09469 | extracted core, other leaves schematic |
+| Wake-up from power-down to within 1% of final current | ≤ 20 | us | 15.63 | 15.71 | 15.59 | 15.6 | 15.63 | extracted core, other leaves schematic |
+| Largest electrode current glitch during wake-up and sleep | ≤ 20 | uA | 2.826 | 3.249 | 2.156 | 1.987 | 3.586 | extracted core, other leaves schematic |
 | Power-down supply current | ≤ 2 | uA | – | – | 0.03822 | – | – | extracted core, other leaves schematic |
-| Quiescent supply current at zero input | ≤ 4 | mA | 3.691 | – | – | – | – | extracted core, other leaves schematic |
-| CMFB phase margin with the electrode attached | ≥ 50 | deg | – | 69.34 | – | – | – | extracted core, other leaves schematic |
-| Whole channel wakes, delivers a ±2 mA biphasic pair and sleeps: phase amplitude error at typical | ≤ 5 | % | 0.2837 | – | – | – | – | extracted core, other leaves schematic |
-| Whole channel wakes, delivers a ±2 mA biphasic pair and sleeps: phase amplitude error | ≤ 15 | % | 0.2837 | 4.504 | 6.982 | 1.78 | 1.384 | extracted core, other leaves schematic |
-| CM loop phase margin at zero and full-scale drive, electrode attached | ≥ 45 | deg | 59.68 | 69.34 | 58.49 | 59.65 | 59.62 | extracted core, other leaves schematic |
-| Phase margin of both op-amp loops at zero and full-scale drive | ≥ 45 | deg | 82.16 | 83.27 | 77.23 | 77.84 | 83.25 | extracted core, other leaves schematic |
-| Real-number model against the transistors, output current at half scale | ≤ 2 | % | 0.4715 | 0.4388 | 0.6319 | 0.6211 | 0.4639 | model against extracted core |
+| Quiescent supply current at zero input | ≤ 4 | mA | 3.561 | – | – | – | – | extracted core, other leaves schematic |
+| CMFB phase margin with the electrode attached | ≥ 50 | deg | – | 60.77 | – | – | – | extracted core, other leaves schematic |
+| Whole channel wakes, delivers a ±2 mA biphasic pair and sleeps: phase amplitude error at typical | ≤ 5 | % | 0.07363 | – | – | – | – | extracted core, other leaves schematic |
+| Whole channel wakes, delivers a ±2 mA biphasic pair and sleeps: phase amplitude error | ≤ 15 | % | 0.07363 | 0.1514 | 0.1081 | 0.1424 | 0.1099 | extracted core, other leaves schematic |
+| CM loop phase margin at zero and full-scale drive, electrode attached | ≥ 45 | deg | 59.51 | 60.77 | 58.44 | 59.48 | 59.95 | extracted core, other leaves schematic |
+| Phase margin of both op-amp loops at zero and full-scale drive | ≥ 45 | deg | 81.97 | 83.03 | 76.93 | 77.48 | 83.09 | extracted core, other leaves schematic |
+| Real-number model against the transistors, output current at half scale | ≤ 2 | % | 1.632 | 2.77 | 1.605 | 1.616 | 1.466 | model against extracted core |
 | Self-checking sequencer bench failures | ≤ 0 |  | 0 | – | – | – | – | RTL and model in Icarus |
 | Sequencer outputs unknown after reset | ≤ 0 |  | 0 | – | – | – | – | RTL and model in Icarus |
 | Worst setup slack of the routed sequencer, slow and fast corners, 5% derate | ≥ 0 | ns | 797.2 | – | – | – | – | routed layout |
 | Worst hold slack of the routed sequencer, slow and fast corners, 5% derate | ≥ 0 | ns | 0.1581 | – | – | – | – | routed layout |
 | Violations left after detailed routing of the sequencer | ≤ 0 |  | 0 | – | – | – | – | routed layout |
-| Electrode current at VIN - VMID = +-1 V, the lesser of the two | ≥ 2 | mA | 2.455 | 2.293 | 2.273 | 2.162 | 2.579 | extracted core, other leaves schematic |
-| Least Vds - Vdsat over the output and cascode devices at +-2 mA with the opposing source | ≥ 0.1 | V | 0.2406 | 0.2263 | 0.2641 | 0.1623 | 0.2336 | extracted core, other leaves schematic |
-| Electrode current with VIN at VDD or VSS, the larger of the two | ≤ 3 | mA | 2.823 | 2.538 | 2.809 | 2.727 | 2.9 | extracted core, other leaves schematic |
-| Output common mode at zero drive, distance from VMID | ≤ 20 | mV | 5.934 | 9.645 | 1.566 | 14.25 | 8.276 | extracted core, other leaves schematic |
-| Largest electrode glitch during wake-up, sleep and a zero-drive release, over mismatch | ≤ 20 | uA | 9.85 | 7.861 | 7.758 | 6.338 | 13.48 | extracted core, other leaves schematic |
-| Largest error of VP and VN from ideal over VIN = VMID ± 1 V | ≤ 2 | mV | 0.5049 | 0.391 | 0.7956 | 0.7227 | 0.4253 | extracted core, other leaves schematic |
-| Nonlinearity of the drawn transconductor and CMFB core alone over a ±2 mA differential sweep, from the best-fit line, in % of 2 mA | ≤ 1.5 | % | 0.4529 | 0.4739 | 0.6647 | 0.6029 | 0.4584 | extracted core alone |
+| Electrode current at VIN - VMID = +-1 V, the lesser of the two | ≥ 2 | mA | 2.384 | 2.229 | 2.224 | 2.133 | 2.472 | extracted core, other leaves schematic |
+| Least Vds - Vdsat over the output and cascode devices at +-2 mA with the opposing source | ≥ 0.1 | V | 0.2293 | 0.2073 | 0.2647 | 0.1915 | 0.2214 | extracted core, other leaves schematic |
+| Electrode current with VIN at VDD or VSS, the larger of the two | ≤ 3 | mA | 2.718 | 2.466 | 2.686 | 2.661 | 2.76 | extracted core, other leaves schematic |
+| Output common mode at zero drive, distance from VMID | ≤ 20 | mV | 6.291 | 2.79 | 2.005 | 14.47 | 7.316 | extracted core, other leaves schematic |
+| Largest electrode glitch during wake-up, sleep and a zero-drive release, over mismatch | ≤ 20 | uA | 9.273 | 9.346 | 8.771 | 6.034 | 12.53 | extracted core, other leaves schematic |
+| Real-number model against the transistors at the typical corner: half scale of both signs at trim codes of both signs, and the release | ≤ 2 | % | 1.632 | – | – | – | – | model against extracted core |
+| Largest error of VP and VN from ideal over VIN = VMID ± 1 V, nominal devices | ≤ 2 | mV | 0.5196 | 0.3983 | 0.8298 | 0.7407 | 0.4386 | stim_drive schematic alone |
+| Output common mode at zero drive, distance from VMID, at the crossings ss_rlow and ff_rhigh | ≤ 20 | mV | – | 12.53 | 13.78 | – | – | extracted core, other leaves schematic, passives crossed |
+| Largest error of VP and VN from ideal over VIN = VMID ± 1 V, over mismatch | ≤ 2 | mV | 7.888 | 7.653 | 8.423 | 8.329 | 7.7 | stim_drive schematic alone |
+| stim_short alone: resistance of the closed switch at VMID | ≤ 50 | Ohm | 22.77 | 26.31 | 22.64 | 30.08 | 19 | stim_short schematic alone |
+| stim_trim_dac alone: largest |DNL| over every code of both signs, from the end-point LSB, over mismatch | ≤ 0.5 | LSB | 0.1618 | 0.1753 | 0.1387 | 0.1396 | 0.1735 | stim_trim_dac schematic alone |
+| stim_opamp as the follower A1 with its real load: phase margin at VIN - VMID = -1, 0 and +1 V, the least | ≥ 45 | deg | 81.28 | 85.94 | 75.47 | 76.8 | 86.17 | stim_opamp schematic alone |
+| stim_bias alone: largest error of the five IBIAS copies, each into its block's input branch, from the pin current | ≤ 5 | % | 5.827 | 4.35 | 8.138 | 4.231 | 8.457 | stim_bias schematic alone |
+| Output common mode at zero drive, distance from VMID, over mismatch | ≤ 20 | mV | 217.5 | 185.6 | 229 | 195 | 230.7 | extracted core, other leaves schematic |
+| Least Vds - Vdsat over the output and cascode devices at +-2 mA, over mismatch | ≥ 0.1 | V | 0.2056 | 0.1012 | 0.2412 | 0.01496 | 0.2053 | extracted core, other leaves schematic |
+| Least Vds - Vdsat over the output and cascode devices at VIN - VMID = +-1 V | ≥ 0.1 | V | 0.1858 | 0.02861 | 0.2388 | 0.117 | 0.1915 | extracted core, other leaves schematic |
+| Output common mode at zero drive with IBIAS 5% low and high | ≤ 20 | mV | – | 96.08 | 2.432 | – | – | extracted core, other leaves schematic |
+| Least Vds - Vdsat at +-2 mA with IBIAS 5% low and high | ≥ 0.1 | V | – | 0.1925 | 0.2481 | – | – | extracted core, other leaves schematic |
+| CM loop phase margin at zero and full-scale drive with IBIAS 5% low and high | ≥ 45 | deg | – | – | – | – | – | extracted core, other leaves schematic |
+| CMFB phase margin at ss with IBIAS 5% low and high, electrode attached | ≥ 50 | deg | – | – | – | – | – | extracted core, other leaves schematic |
+| Phase margin of both op-amp loops at zero and full-scale drive with IBIAS 5% low and high | ≥ 45 | deg | – | 82.74 | 75.62 | – | – | extracted core, other leaves schematic |
+| Electrode current with VIN at VDD or VSS, the larger of the two, over mismatch | ≤ 3 | mA | 2.852 | 2.61 | 2.79 | 2.764 | 2.919 | extracted core, other leaves schematic |
+| Peak electrode current on a step of VIN from VMID to VDD or VSS, real electrode | ≤ 3 | mA | 3.732 | 3.319 | 3.542 | 3.151 | 4.14 | extracted core, other leaves schematic |
+| Largest electrode current from 10 to 20 us with VDD up and DVDD at 0 V, from each state of the level shifters | ≤ 1 | uA | 80.53 | 79.43 | 82.09 | 79.42 | 82.31 | extracted core, other leaves schematic |
+| Net charge of a trimmed 2 mA, 100 us biphasic pair, in % of one phase's charge, over mismatch | ≤ 1 | % | 0.6463 | 3.188 | 0.7036 | 0.5493 | 0.6887 | extracted core, other leaves schematic |
+| Incremental transfer dI/dVIN at +2.2 mA and at -2.2 mA against the best-fit slope over ±2 mA, the lesser ratio | ≥ 0.9 |  | 0.9473 | 0.3567 | 0.9156 | 0.9379 | 0.9569 | extracted core, other leaves schematic |
+| Nonlinearity of the drawn transconductor and CMFB core alone over a ±2 mA differential sweep, from the best-fit line, in % of 2 mA | ≤ 1.5 | % | 0.6038 | 5.679 | 0.7723 | 0.7238 | 0.6664 | extracted core alone |
 <!-- END ELECTRICAL -->
 
 ## Transfer
@@ -91,13 +111,13 @@ Worst figure at each corner from the CI run of .ci/run on a clean clone (`signof
 The output current is set by the output pairs' square-law currents, which subtract, so the transfer follows √K of the output devices and falls with temperature as their mobility does, while the corners move Vt. The linear range is therefore stated as the input for ±2 mA at each corner, which the channel bench finds on the untrimmed channel at the corner (first two columns). Beyond it, up to ±1 V, the channel accepts the input, but the headroom of the output stacks at ±1 V is a row of its own. Every bench that is stated at a current finds its input the same way, on its own run. The model bench measures the transfer at each corner as the best-fit slope of the channel over exactly ±2 mA, and the table gives what it hands the model.
 
 <!-- GENERATED TRANSFER: tools/datasheet.py writes this table from a whole signoff run -->
-| Corner | Transfer (mA/V) | Offset at code 0 (µA) | Trim step at the electrode (µA) | Release settling (µs) | Model error at half scale (%) |
-|---|---|---|---|---|---|
-| tt | 2.514 | -8.6e-06 | 2.7 | 0.341 | 0.47 |
-| ss | 2.608 | -7.8e-06 | 2.64 | 0.43 | 0.44 |
-| ff | 2.291 | -1.1e-05 | 2.77 | 0.305 | 0.63 |
-| sf | 2.179 | -8.9e-06 | 2.63 | 0.298 | 0.62 |
-| fs | 2.767 | -9.5e-06 | 2.79 | 0.332 | 0.46 |
+| Corner | Input for +2 mA (V) | Input for −2 mA (V) | Transfer (mA/V) | Offset at code 0 (µA) | Trim step at the electrode (µA) | Release settling (µs) | Model error (%) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.814 | -0.814 | 2.461 | -8.7e-06 | 2.6 | 0.314 | 1.6 |
+| ss | 0.800 | -0.800 | 2.538 | -7.8e-06 | 2.56 | 0.362 | 2.8 |
+| ff | 0.895 | -0.895 | 2.242 | -1.1e-05 | 2.65 | 0.298 | 1.6 |
+| sf | 0.935 | -0.935 | 2.147 | -9.1e-06 | 2.56 | 0.3 | 1.6 |
+| fs | 0.743 | -0.743 | 2.698 | -9.6e-06 | 2.66 | 0.335 | 1.5 |
 <!-- END TRANSFER -->
 
 The transfer is not trimmed. A system that needs a fixed current per volt calibrates it at its own temperature.
@@ -129,7 +149,7 @@ The residue to expect is at most half a step, about 1.4 µA, plus the DAC's own 
 | SHORT_REQ rises | SHORT closes on the third rising CLK edge after it |
 | WAKE falls | SHORT closes and READY falls on the third rising CLK edge after it, and PD rises on the next edge |
 
-SHORT_REQ must fall at least 5 µs before the first edge of a pair and stay low until its last edge, the gap included. That is 3 cycles of synchroniser and register plus 2 µs of release settling, and sequencer_bench shows a least lead of 4.999 µs with the model released in 2 µs (RTL and model in Icarus). The transistors release faster, to within 1 % in 0.30 to 0.43 µs (model bench, five corners). A request that is already low when READY rises does not open the short. It must rise and fall again.
+SHORT_REQ must fall at least 5 µs before the first edge of a pair and stay low until its last edge, the gap included. That is 3 cycles of synchroniser and register plus 2 µs of release settling, and sequencer_bench shows a least lead of 4.999 µs with the model released in 2 µs (RTL and model in Icarus). The transistors release faster, to within 1 % in 0.30 to 0.36 µs (model bench, five corners, CI run). A request that is already low when READY rises does not open the short. It must rise and fall again.
 
 While SHORT is closed the drive is muted, so VIN may be applied before the pair without moving current through the shorted electrode. The wake-up time and glitch rows of the electrical table are read from the wake bench, which applies half of full scale before WAKE, releases with that drive, returns to zero, sleeps, wakes again and releases at zero drive.
 
