@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import os
-import re
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tools"))
@@ -19,20 +18,6 @@ LEAD = 2e-6
 SETTLE = 2e-6
 EDGE = 0.2e-6
 PINS = ["t0", "t1", "t2", "t3", "t4", "ts"]
-
-# Each op is checked before its current is used: a failed op leaves the last
-# plot in place or a new empty one.
-OP_CHECK = """set before = $curplot
-op
-strcmp fresh $curplot $before
-set ran = 0
-if length(v(outp)) > 0
-  set ran = $fresh
-end
-if $ran = 0
-  echo "Error: an operating point did not run"
-  quit 1
-end"""
 
 
 def with_bias(env):
@@ -61,59 +46,6 @@ def trim_pins(env, code, sign):
         lines.append(f"V{pin} {pin}_src 0 {level}")
         lines.append(f"R{pin} {pin}_src {pin} 100")
     return lines
-
-
-def search_deck(env, code, sign):
-    """Deck that finds the inputs for +2 mA and -2 mA at the trim code, on operating points."""
-    lines = ["pair_inputs: inputs for +-2 mA at the trim code", trim.includes(env), trim.DUT,
-             "Xsupplies vdd dvdd vsup supplies", "Xbias vsup ibias ibias_source",
-             "Vdrive drive 0 0", "Bvin vin_src 0 V = v(vmid) + v(drive)", "Rvin vin_src vin 1k",
-             "Rpd pd 0 100", "Rshort short 0 100"] + trim_pins(env, code, sign)
-    lines += ["Xload outp outn electrode_sweep", ".control", OP_CHECK,
-              'set current_zero = "$&i(v.xload.vmeter)"',
-              "foreach target 2e-3 -2e-3",
-              "  set x_last = 0",
-              "  set i_last = $current_zero",
-              "  let x_new = ($target - ($i_last)) / 2.5e-3",
-              '  set x_next = "$&x_new"',
-              "  set settled = 0",
-              "  repeat 8",
-              "    if abs($x_next) > 2",
-              '      echo "Error: the search for $target A left VIN - VMID = +-2 V"',
-              "      quit 1",
-              "    end",
-              "    alter vdrive dc = $x_next"]
-    lines += ["    " + line for line in OP_CHECK.splitlines()]
-    lines += ["    let i_now = i(v.xload.vmeter)",
-              "    if abs(i_now - $target) < 1e-7",
-              "      set settled = 1",
-              "      break",
-              "    end",
-              "    let slope = (i_now - ($i_last)) / (($x_next) - ($x_last))",
-              "    let x_new = $x_next + ($target - i_now) / slope",
-              "    set x_last = $x_next",
-              '    set i_last = "$&i_now"',
-              '    set x_next = "$&x_new"',
-              "  end",
-              "  if $settled = 0",
-              '    echo "Error: no input gives $target A within 0.1 uA"',
-              "    quit 1",
-              "  end",
-              '  echo "input for $target A: $x_next"',
-              "end", ".endc", ".end", ""]
-    return "\n".join(lines)
-
-
-def parse_inputs(text):
-    """Inputs (V) for +2 mA and -2 mA from the search deck's output."""
-    found = dict(re.findall(r"^input for (\S+) A: (\S+)$", text, re.M))
-    try:
-        plus, minus = float(found["2e-3"]), float(found["-2e-3"])
-    except (KeyError, ValueError):
-        raise trim.BenchError("the search printed no input for +2 mA or -2 mA") from None
-    if not (plus > 0 > minus):
-        raise trim.BenchError(f"the inputs for +-2 mA have the wrong signs: {plus:g} V, {minus:g} V")
-    return plus, minus
 
 
 def pwl(points):
@@ -155,7 +87,7 @@ def main():
     try:
         env = with_bias(trim.environment())
         untrimmed, code, sign, left = trim.search(env)
-        plus, minus = parse_inputs(trim.run(env, "pair_inputs", search_deck(env, code, sign)))
+        plus, minus = full_scale.inputs(env, code, sign, measure.FULL_SCALE_A)
         amplitude = full_scale.amplitude(plus, minus)
         text, stop = pair_deck(env, code, sign, amplitude)
         path = os.path.join(env["DIR"], "pair.txt")

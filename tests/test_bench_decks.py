@@ -207,16 +207,6 @@ class NoDvdd(unittest.TestCase):
 
 
 class PairHelpers(unittest.TestCase):
-    def test_inputs_are_read_by_target(self):
-        text = "# noise\ninput for -2e-3 A: -0.9125\ninput for 2e-3 A: 0.8031\n"
-        self.assertEqual(pair.parse_inputs(text), (0.8031, -0.9125))
-
-    def test_missing_garbled_or_unsigned_inputs_fail(self):
-        for text in ("input for 2e-3 A: 0.8\n", "input for 2e-3 A: 0.8\ninput for -2e-3 A: nope\n",
-                     "input for 2e-3 A: -0.8\ninput for -2e-3 A: 0.8\n", ""):
-            with self.assertRaises(trim.BenchError):
-                pair.parse_inputs(text)
-
     def test_amplitude_is_the_larger_input_in_both_orders(self):
         self.assertEqual(full_scale.amplitude(0.80, -0.93), 0.93)
         self.assertEqual(full_scale.amplitude(0.93, -0.80), 0.93)
@@ -238,7 +228,7 @@ class PairHelpers(unittest.TestCase):
             finally:
                 os.environ.pop("SIGNOFF_IBIAS_SCALE", None)
 
-    def test_search_finds_both_inputs_on_the_stand_in(self):
+    def test_full_scale_search_finds_both_inputs_on_the_stand_in(self):
         gain, square = 2.5e-3, 0.3e-3
         with tempfile.TemporaryDirectory() as folder:
             env = {"DIR": folder, "DVDD": "1.8"}
@@ -248,13 +238,14 @@ class PairHelpers(unittest.TestCase):
                                          f".include {ROOT}/benches/fixture.inc\n.include {STANDIN}\n"
                                          f".param standin_square = {square}\n")
             try:
-                plus, minus = pair.parse_inputs(trim.run(env, "pair_inputs", pair.search_deck(env, 0, 0)))
+                plus, minus = full_scale.inputs(env, 0, 0, 2e-3)
             finally:
                 trim.includes = includes
         roots = [(-gain + sign * math.sqrt(gain**2 + 4 * square * target)) / (2 * square)
                  for sign, target in ((1, 2e-3), (1, -2e-3))]
-        self.assertAlmostEqual(plus, roots[0], delta=1e-4)
-        self.assertAlmostEqual(minus, roots[1], delta=1e-4)
+        # the search stops within 1 uA, which is 0.4 mV of input
+        self.assertAlmostEqual(plus, roots[0], delta=5e-4)
+        self.assertAlmostEqual(minus, roots[1], delta=5e-4)
 
 
 if __name__ == "__main__":
