@@ -12,7 +12,7 @@ alder-stim is one charge-balanced biphasic current channel for an implantable ne
 
 ## Results
 
-Figures from the CI run of .ci/run on a clean clone of commit 0ff9804 (24 min 9 s of wall time on 8 cores): `signoff run` of signoff/stim.toml ends in SIGNOFF OPEN, and of signoff/stim_core.toml in SIGNOFF OPEN, each with only rows on signoff/pending failing, so the channel is not signed off. Each row's worst figure is over the five corners (tt, ss, ff, sf, fs), its mismatch samples and its bias and latch conditions, with where it fell. stim_core (the transconductor and CMFB) is simulated from the netlist extracted from its layout in every row of the channel; stim_opamp, stim_bias, stim_short and stim_trim_dac are schematics with estimated wire loads, and the leaf rows simulate their leaf alone. The table is written by tools/datasheet.py from that run; the datasheet (doc/datasheet.md) gives every row at each corner.
+Figures from the CI run of .ci/run on a clean clone of commit 48210df (26 min 33 s of wall time on 8 cores): `signoff run` of signoff/stim.toml ends in SIGNOFF OPEN, and of signoff/stim_core.toml in SIGNOFF OPEN, each with only rows on signoff/pending failing, so the channel is not signed off. Each row's worst figure is over the five corners (tt, ss, ff, sf, fs), its mismatch samples and its bias and latch conditions, with where it fell. stim_core (the transconductor and CMFB) is simulated from the netlist extracted from its layout in every row of the channel; stim_opamp, stim_bias, stim_short and stim_trim_dac are schematics with estimated wire loads, and the leaf rows simulate their leaf alone. The table is written by tools/datasheet.py from that run; the datasheet (doc/datasheet.md) gives every row at each corner.
 
 <!-- GENERATED RESULTS: tools/datasheet.py writes this table from a whole signoff run -->
 | Row | Limit | Worst | Where | Simulated | Status |
@@ -78,36 +78,36 @@ The transfer is 2.46 mA/V at tt and falls with temperature as the output pair's 
 
 ## Cost of the CI run
 
-The CI run of commit 0ff9804 took 24 min 9 s of wall time on 8 cores. `make test` first builds the netlists, the layout and the sequencer (about 1 min), runs the own tests (161 Python tests in 2 s, the sequencer bench and the model's Icarus test) and the channel test at tt (24 s), then runs both configurations side by side: the channel's (stim.toml) took 22 min 2 s for its rows and 93 s for its four faults, and the drawn core's (stim_core.toml) 1 min 47 s for DRC, LVS, extraction, its row and its fault, inside the channel's run.
+The CI run of commit 48210df took 26 min 33 s of wall time on 8 cores. `make test` first builds the netlists, the layout and the sequencer (about 1 min), runs the own tests (159 Python tests in 2 s, the sequencer bench and the model's Icarus test) and the channel test at tt (25 s), then runs both configurations side by side: the channel's (stim.toml) took 24 min 42 s for its rows and 78 s for its four faults, and the drawn core's (stim_core.toml) 2 min 1 s for DRC, LVS, extraction, its row and its fault, inside the channel's run.
 
-Each row below sums the wall time of every run of that bench in the channel's configuration, from the times of the files in its run folder. The runs share the 8 cores, so each is slower than it would be alone; the sum is 171 minutes of runs in 22 minutes of the rows' stage. The wake runs over mismatch are the largest part, because each is a trim search, a search for ±1 mA and an 81 µs transient under the co-simulated sequencer.
+Each row below sums the wall time of every run of that bench in the channel's configuration, from the times of the files in its run folder. The runs share the 8 cores, so each is slower than it would be alone; the sum is 192 minutes of runs in 25 minutes of the rows' stage. The wake runs over mismatch are the largest part, because each is a trim search, a search for ±1 mA and an 81 µs transient under the co-simulated sequencer.
 
 | Bench | Runs | Seconds, all runs | Share |
 |---|---|---|---|
-| wake | 55 | 3,847 | 38% |
-| operating_point | 59 | 958 | 9% |
-| cmfb_loop | 9 | 828 | 8% |
-| trim | 50 | 827 | 8% |
-| pair | 25 | 807 | 8% |
-| channel | 5 | 568 | 6% |
-| biphasic | 5 | 504 | 5% |
-| drive_loop | 9 | 414 | 4% |
-| overload | 55 | 366 | 4% |
-| model | 5 | 305 | 3% |
+| wake | 55 | 4,267 | 37% |
+| operating_point | 59 | 1,086 | 9% |
+| trim | 50 | 943 | 8% |
+| cmfb_loop | 9 | 904 | 8% |
+| pair | 25 | 860 | 7% |
+| biphasic | 5 | 750 | 6% |
+| channel | 5 | 671 | 6% |
+| drive_loop | 9 | 445 | 4% |
+| overload | 55 | 391 | 3% |
+| model | 5 | 344 | 3% |
+| drive_error | 55 | 237 | 2% |
 | no_dvdd | 40 | 230 | 2% |
-| drive_error | 55 | 224 | 2% |
-| linearity | 5 | 117 | 1% |
-| trim_dac | 50 | 94 | 1% |
-| sequencer_flow | 1 | 68 | 1% |
-| overload_step | 5 | 54 | 1% |
-| quiescent | 1 | 14 | 0% |
-| powerdown | 1 | 14 | 0% |
+| linearity | 5 | 130 | 1% |
+| trim_dac | 50 | 105 | 1% |
+| sequencer_flow | 1 | 73 | 1% |
+| overload_step | 5 | 56 | 0% |
+| powerdown | 1 | 21 | 0% |
+| quiescent | 1 | 15 | 0% |
 | crossing | 2 | 7 | 0% |
 | short_switch | 5 | 4 | 0% |
-| opamp | 5 | 2 | 0% |
-| bias | 5 | 2 | 0% |
+| opamp | 5 | 4 | 0% |
+| bias | 5 | 4 | 0% |
 | sequencer_bench | 1 | 1 | 0% |
-| all benches | 453 | 10,255 | |
+| all benches | 453 | 11,548 | |
 
 ## Commands
 

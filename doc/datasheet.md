@@ -52,7 +52,7 @@ The five corners that every figure is taken at are tt (5.0 V, 27 °C), ss (4.5 V
 
 ## Electrical characteristics
 
-Worst figure at each corner from the CI run of .ci/run on a clean clone of commit 0ff9804 (`signoff run` of signoff/stim.toml and signoff/stim_core.toml, both SIGNOFF OPEN). Rows with mismatch give the worst of their samples at that corner, and rows at IBIAS ±5% or over the latch starts the worst of those conditions. A dash means the row is judged at other corners only, or gave no figure there (the CM loop with IBIAS 5% high at ss, whose nMOS replica loop is railed). Rows that miss their limit are listed, with their reasons, in signoff/pending, and the channel is not signed off while any of them stands. The last column says what was simulated.
+Worst figure at each corner from the CI run of .ci/run on a clean clone of commit 48210df (`signoff run` of signoff/stim.toml and signoff/stim_core.toml, both SIGNOFF OPEN). Rows with mismatch give the worst of their samples at that corner, and rows at IBIAS ±5% or over the latch starts the worst of those conditions. A dash means the row is judged at other corners only, or gave no figure there (the CM loop with IBIAS 5% high at ss, whose nMOS replica loop is railed). Rows that miss their limit are listed, with their reasons, in signoff/pending, and the channel is not signed off while any of them stands. The last column says what was simulated.
 
 <!-- GENERATED ELECTRICAL: tools/datasheet.py writes this table from a whole signoff run -->
 | Row | Limit | Unit | tt | ss | ff | sf | fs | From |
