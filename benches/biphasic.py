@@ -9,6 +9,7 @@ edge, the least lead that the datasheet allows. The short then opens about
 2 us before the first edge. Prints net_charge_pct.
 """
 import os
+import shutil
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tools"))
@@ -26,12 +27,18 @@ SETTLE = 2e-6        # the net charge window reaches this far past the first and
 
 
 def harness(env):
-    """The co-simulation harness with the compiled sequencer's path filled in."""
+    """The co-simulation harness, with the compiled sequencer copied beside the deck.
+
+    ngspice folds the deck to lower case, the quoted d_cosim path included, so
+    the sequencer is named by a lower-case path relative to the run folder,
+    where ngspice runs.
+    """
     image = os.path.join(trim.ROOT, "build/rtl/stim_seq.vvp")
     if not os.path.isfile(image):
         raise trim.BenchError(f"{image} is missing; run make")
+    shutil.copyfile(image, os.path.join(env["DIR"], "stim_seq.vvp"))
     with open(os.path.join(trim.ROOT, "spice/stim_seq_cosim.spice")) as handle:
-        text = handle.read().replace("$ROOT", trim.ROOT)
+        text = handle.read()
     path = os.path.join(env["DIR"], "stim_seq_cosim.spice")
     with open(path, "w") as handle:
         handle.write(text)

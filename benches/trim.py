@@ -55,6 +55,9 @@ def run(env, name, text):
         handle.write(result.stdout + result.stderr)
     if result.returncode != 0 or re.search(r"^\s*Error", result.stdout + result.stderr, re.M):
         raise BenchError(f"ngspice failed in {name}; see {name}.log")
+    # Icarus only prints this when d_cosim names a file that is not there, and the run goes on
+    if "Unable to open input file" in result.stdout + result.stderr:
+        raise BenchError(f"the co-simulated sequencer was not found in {name}; see {name}.log")
     return result.stdout
 
 

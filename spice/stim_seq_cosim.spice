@@ -14,7 +14,8 @@ ain [%vd(CLK VSS) %vd(RST_N VSS) %vd(WAKE VSS) %vd(SHORT_REQ VSS)]
 
 * SEQUENCER
 * Port order follows the module: inputs CLK RST_N WAKE SHORT_REQ, outputs PD SHORT READY.
-.model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/stim_seq.vvp"]
+* The compiled sequencer lies in the run folder: ngspice folds the path to lower case.
+.model seq_logic d_cosim simulation="ivlng" sim_args=["stim_seq.vvp"]
 alogic [clk_d rst_n_d wake_d short_req_d] [pd_d short_d ready_d] seq_logic
 
 * START-UP HOLD
