@@ -41,6 +41,7 @@ These were faults of the benches, not of the circuit, found when every row was m
 - **The bench's IBIAS was 10.3 to 10.5 µA.** The plain pMOS mirror of the fixture copied 10 µA with its output 3 to 4 V below its diode. It is now cascoded and gives 10.000 µA (bias, five corners, schematic), so the rows at IBIAS ±5% are at ±5%.
 - **KLU found another operating point.** With `.option klu` the loop bench at ss failed dynamic gmin stepping, converged by true gmin stepping to a state with the nMOS replica loop railed, and read no margin; the default solver gives 60.8°. Every run keeps ngspice's default solver.
 - **The op-amp sink fault gave the model bench no figure.** With A1's output sink drawn at the tail's size the channel's negative half sticks at −0.14 mA, so the search for −1 mA found nothing and the bench stopped, and signoff counts a stopped bench as no catch. A channel that cannot be fitted over exactly ±2 mA is now given the whole sweep's best-fit line, and model and transistors are compared where that line gives ±1 mA: 1108% at tt with the fault, 1.63% without (model, tt, extracted core).
+- **A project path with capitals broke every co-simulated bench.** ngspice folds the deck to lower case, the quoted d_cosim path of stim_seq.vvp included, so in a folder such as one that mktemp makes Icarus printed "Unable to open input file" and the run went on with the sequencer's outputs stuck. wake failed with "the switch is open before WAKE". The benches now copy the compiled sequencer into the run folder, where ngspice runs, and name it there by its lower-case file name, and a run that prints Icarus's message stops. tests/test_channel.py copies the project into a folder whose path has capitals and runs wake at tt there with an empty HOME. It failed before the change and passes after it.
 - **A row's bias parameter did not reach a command bench.** signoff's header for command benches sets a row's `at` value before the project's default of the same parameter, so the default wins; plain decks get the row's value after it. The pair bench writes SIGNOFF_IBIAS_SCALE into its own header. No other command bench has a row at IBIAS ±5%.
 
 ## Drawn schematics
