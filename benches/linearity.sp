@@ -11,7 +11,8 @@ Xbias vsup ibias ibias_source
 * point of this channel falls back to gmin stepping, about 2 s each, so the
 * transfer is swept by a ramp of 10 mV/us instead. Its lag behind DC is a few uA
 * of offset, which the best-fit line takes out, and the measurement checks it
-* against the operating points at +-1 V.
+* against operating points at +-0.75 V, inside +-2.2 mA at every corner. Past
+* the knee the clamp's own loop lags the ramp, so that is no place to check it.
 Vramp ramp 0 dc 0 PWL(0 -1.4 280u 1.4)
 Vstep step 0 0
 Bvin vin_src 0 V = v(vmid) + v(ramp) + v(step)
@@ -35,6 +36,16 @@ end
 let vd = v(vin_src) - v(vmid)
 let iel = i(v.xload.vmeter)
 wrdata onevolt.txt vd iel
+
+* RAMP CHECK POINTS
+dc vstep -0.75 0.75 1.5
+if $sim_status
+  echo "Error: the operating points at +-0.75 V failed"
+  quit 1
+end
+let vd = v(vin_src) - v(vmid)
+let iel = i(v.xload.vmeter)
+wrdata rampcheck.txt vd iel
 
 * TRANSFER
 tran 0.5u 280u 0 0.5u

@@ -178,14 +178,17 @@ class LinearityTables(unittest.TestCase):
         current = self.a * vd + self.c * vd**3
         sweep = write(zip(time, vd, current, 1100 * current), folder, "sweep")
         points = np.array([-1.0, 1.0])
-        ops = self.a * points + self.c * points**3 - lag
+        ops = self.a * points + self.c * points**3
         one = write(zip(points, points, ops), folder, "one")
-        return sweep, one
+        points = np.array([-0.75, 0.75])
+        ops = self.a * points + self.c * points**3 - lag
+        check = write(zip(points, points, ops), folder, "check")
+        return sweep, one, check
 
     def test_known_figures(self):
         with tempfile.TemporaryDirectory() as folder:
-            sweep, one = self.tables(folder)
-            status, figures = run(["linearity", sweep, "--knee", "--one-volt", one])
+            sweep, one, check = self.tables(folder)
+            status, figures = run(["linearity", sweep, "--knee", "--one-volt", one, "--ramp-check", check])
         self.assertEqual(status, 0)
         slope = self.a + 0.6 * self.c * self.x_end**2
         self.assertAlmostEqual(figures["transfer_ma_per_v"], slope * 1e3, delta=2e-4)
@@ -196,7 +199,7 @@ class LinearityTables(unittest.TestCase):
 
     def test_swapped_columns_are_caught(self):
         with tempfile.TemporaryDirectory() as folder:
-            sweep, one = self.tables(folder)
+            sweep, one, check = self.tables(folder)
             rows = np.loadtxt(sweep)
             for order in ((0, 2, 1, 3), (0, 1, 3, 2), (1, 0, 2, 3)):
                 swapped = write(rows[:, order], folder, "swapped")
@@ -208,10 +211,19 @@ class LinearityTables(unittest.TestCase):
 
     def test_sweep_lagging_the_operating_points_fails(self):
         with tempfile.TemporaryDirectory() as folder:
-            sweep, one = self.tables(folder, lag=15e-6)
-            self.assertEqual(run(["linearity", sweep, "--one-volt", one])[0], 1)
-            sweep, one = self.tables(folder, lag=5e-6)
-            self.assertEqual(run(["linearity", sweep, "--one-volt", one])[0], 0)
+            for lag, status in ((15e-6, 1), (-15e-6, 1), (5e-6, 0), (-5e-6, 0)):
+                sweep, one, check = self.tables(folder, lag=lag)
+                self.assertEqual(run(["linearity", sweep, "--one-volt", one, "--ramp-check", check])[0], status, lag)
+
+    def test_ramp_check_beyond_the_knee_or_garbled_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            sweep, one, check = self.tables(folder)
+            # the +-1 V points carry 2.55 mA, past the knee level
+            self.assertEqual(run(["linearity", sweep, "--ramp-check", one])[0], 1)
+            rows = np.loadtxt(check)
+            self.assertEqual(run(["linearity", sweep, "--ramp-check", write(rows[:, (0, 2, 1)], folder, "swapped")])[0], 1)
+            self.assertEqual(run(["linearity", sweep, "--ramp-check", write(rows[:1], folder, "single")])[0], 1)
+            self.assertEqual(run(["linearity", sweep, "--ramp-check", os.path.join(folder, "absent.txt")])[0], 1)
 
     def test_knee_is_required_only_when_asked(self):
         with tempfile.TemporaryDirectory() as folder:

@@ -13,7 +13,7 @@ import numpy as np
 FULL_SCALE_A = 2e-3
 KNEE_A = 2.2e-3   # level of the incremental transfer check
 GRID = 0.01       # largest sweep step, in parts of the full-scale input
-RAMP_AGREEMENT_A = 10e-6  # slow sweep against the operating points at +-1 V
+RAMP_AGREEMENT_A = 10e-6  # slow sweep against its operating points inside +-2.2 mA
 
 
 class MeasureError(Exception):
@@ -169,6 +169,13 @@ def lag_at(vin, current, inputs, currents):
     then does not stand for DC.
     """
     vin, current, inputs = np.asarray(vin, float), np.asarray(current, float), np.asarray(inputs, float)
+    currents = np.asarray(currents, float)
+    if len(inputs) != 2 or currents[np.argmin(inputs)] >= 0 or currents[np.argmax(inputs)] <= 0:
+        raise MeasureError("expected one operating point on each side of zero")
+    # Past the knee the clamp's own loop lags any ramp, so the check is made
+    # where the sweep is judged.
+    if np.max(np.abs(currents)) > KNEE_A:
+        raise MeasureError(f"an operating point of the check lies beyond {KNEE_A * 1e3:g} mA")
     if np.min(inputs) < vin[0] or np.max(inputs) > vin[-1]:
         raise MeasureError("the sweep does not cover the operating points")
     lag = np.interp(inputs, vin, current) - np.asarray(currents, float)
@@ -313,6 +320,7 @@ def main(argv=None):
     p = sub.add_parser("linearity", help="table: time, VIN - VMID, electrode current, lead-to-lead voltage")
     p.add_argument("table")
     p.add_argument("--one-volt", help="table: step, VIN - VMID, electrode current at -1 V and +1 V")
+    p.add_argument("--ramp-check", help="table: step, VIN - VMID, electrode current at two operating points inside +-2.2 mA")
     p.add_argument("--knee", action="store_true", help="also the incremental transfer at +-2.2 mA")
     p = sub.add_parser("phase-margin", help="tables: frequency, real and imaginary loop gain")
     p.add_argument("tables", nargs="+")
@@ -333,10 +341,12 @@ def main(argv=None):
             if args.one_volt:
                 _, vd, at_one = read_table(args.one_volt, 2)
                 lesser = one_volt(vd, at_one)
-                lag = lag_at(vin, current, vd, at_one)
-                lines += [f"# sweep against operating points at -1 V and +1 V: "
-                          f"{lag[np.argmin(vd)] * 1e6:.3g} uA, {lag[np.argmax(vd)] * 1e6:.3g} uA",
-                          f"one_volt_ma = {lesser * 1e3:.6g}"]
+                lines += [f"one_volt_ma = {lesser * 1e3:.6g}"]
+            if args.ramp_check:
+                _, vd, at_check = read_table(args.ramp_check, 2)
+                lag = lag_at(vin, current, vd, at_check)
+                lines += [f"# sweep against operating points at {np.min(vd):.3g} V and {np.max(vd):.3g} V: "
+                          f"{lag[np.argmin(vd)] * 1e6:.3g} uA, {lag[np.argmax(vd)] * 1e6:.3g} uA"]
             print("\n".join(lines))
         elif args.figure == "phase-margin":
             margins = []
