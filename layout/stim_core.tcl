@@ -493,16 +493,20 @@ lappend rows [list \
     [nmos XPD5 VCN PDH VSS VSS 2 0.5] \
     [nmos XPD7 OUTP PDH VSS VSS 2 0.5] \
     [nmos XPD8 OUTN PDH VSS VSS 2 0.5] \
-    [nmos XMLNP KNP IBGM VSS VSS 38.7 8] \
-    [nmos XMLNN KNN IBGM VSS VSS 38.7 8] \
-    [nmos XMCNP GNP KNP VSS VSS 2 1] \
-    [nmos XMCNN GNN KNN VSS VSS 2 1] \
-    [nmos XMDPP DKPP DKPP VSS VSS 4 2] \
-    [nmos XMMPP KPP DKPP VSS VSS 4 2] \
-    [nmos XMMPN KPN DKPN VSS VSS 4 2] \
-    [nmos XMDPN DKPN DKPN VSS VSS 4 2] \
-    [nmos XPD9 KNP PDH VSS VSS 2 0.5] \
-    [nmos XPD10 KNN PDH VSS VSS 2 0.5] \
+    [nmos XMLPP DPP IBGM VSS VSS 33.6 8] \
+    [nmos XMLPN DPN IBGM VSS VSS 33.6 8] \
+    [nmos XMIPP EPP DPP VSS VSS 1 4] \
+    [nmos XMIPN EPN DPN VSS VSS 1 4] \
+    [nmos XMENP ENP ENP VSS VSS 2 2] \
+    [nmos XMENN ENN ENN VSS VSS 2 2] \
+    [nmos XMCNP GNP ENP VSS VSS 8 2] \
+    [nmos XMCNN GNN ENN VSS VSS 8 2] \
+    [nmos XPD9 ENP PDH VSS VSS 2 0.5] \
+    [nmos XPD10 ENN PDH VSS VSS 2 0.5] \
+    [nmos XPD14 CKNP PDH VSS VSS 2 0.5] \
+    [nmos XPD15 CKNN PDH VSS VSS 2 0.5] \
+    [nmos XPD16 DPP PDH VSS VSS 2 0.5] \
+    [nmos XPD17 DPN PDH VSS VSS 2 0.5] \
     [nmos CXMB0 IBCM IBCM VSS VSS 16 8] \
     [nmos CXMB1 PBC IBCM VSS VSS 16 8] \
     [nmos CXMN1 DN1 DN1 VSS VSS 2 2] \
@@ -513,16 +517,20 @@ lappend rows [list \
     [nmos CXPD3 DN PDH VSS VSS 2 0.5] \
     [nmos CXPD5 DN1 PDH VSS VSS 2 0.5] \
     [list [make_cap XCCN 30 30] wire_cap RNO VSS] \
-    [list [make_cap XCKNP 30 30] wire_cap KNP VSS] \
-    [list [make_cap XCKNN 30 30] wire_cap KNN VSS] \
+    [list [make_cap XCKPP 40 40] wire_cap DPP VSS] \
+    [list [make_cap XCKPN 40 40] wire_cap DPN VSS] \
     [list [make_cap CXCZ 12 12] wire_cap S1 S2] \
 ]
 
 # ROW 1: NMOS OUTPUT PAIR, ITS REPLICA AND THE CLAMP'S SENSE DEVICES
 lappend rows [list \
-    [nmos XMKNP DKNP GNP VSS VSS 3.5 2] \
+    [nmos XMWPP DPP GNP VSS VSS 3.5 2] \
+    [nmos XMKNPC DNP VCN CKNP VSS 2.33 0.5] \
+    [nmos XMKNP CKNP GNP VSS VSS 3.5 2] \
     [pair n XMNPN 21 10 2 VSS GNP GNN XNP XNN up] \
-    [nmos XMKNN DKNN GNN VSS VSS 3.5 2] \
+    [nmos XMKNN CKNN GNN VSS VSS 3.5 2] \
+    [nmos XMKNNC DNN VCN CKNN VSS 2.33 0.5] \
+    [nmos XMWPN DPN GNN VSS VSS 3.5 2] \
     [nmos XMRN RNC REFN VSS VSS 7 2] \
     [nmos XMRNC REFN VCN RNC VSS 4.67 0.5] \
 ]
@@ -567,17 +575,16 @@ lappend rows [list \
     [pmos XPD2 PBG PDBH VDD VDD 2 0.5] \
     [pmos XPD4 RPO PDBH VDD VDD 2 0.5] \
     [pmos XPD6 VCP PDBH VDD VDD 2 0.5] \
-    [pmos XMDNP DKNP DKNP VDD VDD 10 2] \
-    [pmos XMMNP KNP DKNP VDD VDD 10 2] \
-    [pmos XMMNN KNN DKNN VDD VDD 10 2] \
-    [pmos XMDNN DKNN DKNN VDD VDD 10 2] \
-    [pmos XMLPP KPP PBG VDD VDD 96.7 8 2] \
-    [pmos XMLPN KPN PBG VDD VDD 96.7 8 2] \
-    [pmos XMCPP GPP KPP VDD VDD 5 1] \
-    [pmos XMCPN GPN KPN VDD VDD 5 1] \
-    [pmos XPD11 KPP PDBH VDD VDD 2 0.5] \
-    [pmos XPD12 KPN PDBH VDD VDD 2 0.5] \
-    [pmos XPD13 SKP PDH VDD VDD 20 0.5] \
+    [pmos XMLNP DNP PBG VDD VDD 84 8 2] \
+    [pmos XMLNN DNN PBG VDD VDD 84 8 2] \
+    [pmos XMINP ENP DNP VDD VDD 2 4] \
+    [pmos XMINN ENN DNN VDD VDD 2 4] \
+    [pmos XMEPP EPP EPP VDD VDD 2.5 2] \
+    [pmos XMEPN EPN EPN VDD VDD 2.5 2] \
+    [pmos XMCPP GPP EPP VDD VDD 20 2] \
+    [pmos XMCPN GPN EPN VDD VDD 20 2] \
+    [pmos XPD11 EPP PDBH VDD VDD 2 0.5] \
+    [pmos XPD12 EPN PDBH VDD VDD 2 0.5] \
     [pmos CXMB2 PBC PBC VDD VDD 40 8] \
     [pmos CXMT1 S1 PBC VDD VDD 20 8] \
     [pmos CXM1 DN1 CMI S1 S1 20 2] \
@@ -588,8 +595,8 @@ lappend rows [list \
     [pmos CXPD2 PBC PDBH VDD VDD 2 0.5] \
     [pmos CXPD4 DP PDBH VDD VDD 2 0.5] \
     [list [make_cap XCCP 42 42] wire_cap RPO VDD down] \
-    [list [make_cap XCKPP 30 30] wire_cap KPP VDD down] \
-    [list [make_cap XCKPN 30 30] wire_cap KPN VDD down] \
+    [list [make_cap XCKNP 40 40] wire_cap DNP VDD down] \
+    [list [make_cap XCKNN 40 40] wire_cap DNN VDD down] \
 ]
 
 # ROW 5: 10 UM STRINGS (PMOS ATTENUATORS AND THEIR REPLICA) AND THE DEGENERATION
@@ -624,9 +631,13 @@ lappend rows [list \
 
 # ROW 7: PMOS OUTPUT PAIR, ITS REPLICA AND THE CLAMP'S SENSE DEVICES
 lappend rows [list \
-    [pmos XMKPP DKPP GPP SKP VDD 9.67 2] \
+    [pmos XMWNP DNP GPP VDD VDD 9.67 2] \
+    [pmos XMKPPC DPP VCP CKPP VDD 6.5 0.5] \
+    [pmos XMKPP CKPP GPP VDD VDD 9.67 2] \
     [pair p XMPPN 58 10 2 VDD GPP GPN XPP XPN down] \
-    [pmos XMKPN DKPN GPN SKP VDD 9.67 2] \
+    [pmos XMKPN CKPN GPN VDD VDD 9.67 2] \
+    [pmos XMKPNC DPN VCP CKPN VDD 6.5 0.5] \
+    [pmos XMWNN DNN GPN VDD VDD 9.67 2] \
     [pmos XMRP RPC REFP VDD VDD 19.5 2 2] \
     [pmos XMRPC REFP VCP RPC VDD 13 0.5] \
 ]
