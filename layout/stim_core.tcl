@@ -495,12 +495,12 @@ lappend rows [list \
     [nmos XPD8 OUTN PDH VSS VSS 2 0.5] \
     [nmos XMLPP DPP IBGM VSS VSS 33.6 8] \
     [nmos XMLPN DPN IBGM VSS VSS 33.6 8] \
-    [nmos XMIPP EPP DPP VSS VSS 1 4] \
-    [nmos XMIPN EPN DPN VSS VSS 1 4] \
+    [nmos XMIPP EPP DPP VSS VSS 1 8] \
+    [nmos XMIPN EPN DPN VSS VSS 1 8] \
     [nmos XMENP ENP ENP VSS VSS 2 2] \
     [nmos XMENN ENN ENN VSS VSS 2 2] \
-    [nmos XMCNP GNP ENP VSS VSS 8 2] \
-    [nmos XMCNN GNN ENN VSS VSS 8 2] \
+    [nmos XMCNP GNP ENP VSS VSS 4 2] \
+    [nmos XMCNN GNN ENN VSS VSS 4 2] \
     [nmos XPD9 ENP PDH VSS VSS 2 0.5] \
     [nmos XPD10 ENN PDH VSS VSS 2 0.5] \
     [nmos XPD14 CKNP PDH VSS VSS 2 0.5] \
@@ -577,12 +577,12 @@ lappend rows [list \
     [pmos XPD6 VCP PDBH VDD VDD 2 0.5] \
     [pmos XMLNP DNP PBG VDD VDD 84 8 2] \
     [pmos XMLNN DNN PBG VDD VDD 84 8 2] \
-    [pmos XMINP ENP DNP VDD VDD 2 4] \
-    [pmos XMINN ENN DNN VDD VDD 2 4] \
+    [pmos XMINP ENP DNP VDD VDD 2 8] \
+    [pmos XMINN ENN DNN VDD VDD 2 8] \
     [pmos XMEPP EPP EPP VDD VDD 2.5 2] \
     [pmos XMEPN EPN EPN VDD VDD 2.5 2] \
-    [pmos XMCPP GPP EPP VDD VDD 20 2] \
-    [pmos XMCPN GPN EPN VDD VDD 20 2] \
+    [pmos XMCPP GPP EPP VDD VDD 10 2] \
+    [pmos XMCPN GPN EPN VDD VDD 10 2] \
     [pmos XPD11 EPP PDBH VDD VDD 2 0.5] \
     [pmos XPD12 EPN PDBH VDD VDD 2 0.5] \
     [pmos CXMB2 PBC PBC VDD VDD 40 8] \
