@@ -1,6 +1,6 @@
 # Overload step, attempt 1: the net-current gate clamp alone
 
-The clamp in stim_gm compares each half's net current (1/120 copies) with a 21 µA copy of IBIAS on a high-impedance node D with 3.2 pF, and a long detector drives the clamp device on the strong gate. At DC it holds 2.59 to 2.84 mA at every corner, and it settles after a step without ringing.
+The clamp in stim_gm compares each half's net current (1/120 copies) with a 21 µA copy of IBIAS on a high-impedance node D with 3.2 pF, and a long detector drives the clamp device on the strong gate. At DC with VIN at a rail it holds 2.59 to 2.68 mA at ss, tt, ff and sf and 2.84 mA at fs with IBIAS 5% high, and it settles after a step without ringing.
 
 Change: the clamp as built (detectors L = 8 µm, clamp ratios 1:2 and 1:4, 40 × 40 µm MIM on each D node). A variant added a weak follower on each D node (gate on VCP or VCN) to hold it nearer the detector's threshold at rest.
 
