@@ -20,11 +20,11 @@ C {iopin.sym} -1240 0 0 1 {name=p5 lab=PD}
 C {iopin.sym} 1720 -100 0 0 {name=p6 lab=VMID}
 C {iopin.sym} -340 0 0 0 {name=p7 lab=PDH}
 C {iopin.sym} -520 100 0 1 {name=p8 lab=PDBH}
-C {iopin.sym} 460 -200 1 0 {name=p9 lab=IB1}
-C {iopin.sym} 600 -200 1 0 {name=p10 lab=IB2}
-C {iopin.sym} 740 -200 1 0 {name=p11 lab=IB3}
-C {iopin.sym} 880 -200 1 0 {name=p12 lab=IB4}
-C {iopin.sym} 1020 -200 1 0 {name=p13 lab=IB5}
+C {iopin.sym} 460 -120 1 0 {name=p9 lab=IB1}
+C {iopin.sym} 600 -120 1 0 {name=p10 lab=IB2}
+C {iopin.sym} 740 -120 1 0 {name=p11 lab=IB3}
+C {iopin.sym} 880 -120 1 0 {name=p12 lab=IB4}
+C {iopin.sym} 1020 -120 1 0 {name=p13 lab=IB5}
 N -1240 -500 1720 -500 {lab=VDD}
 N -1240 500 1720 500 {lab=VSS}
 N -1240 -350 -1060 -350 {lab=DVDD}
@@ -120,7 +120,12 @@ N 260 -300 240 -300 {lab=VDD}
 N 240 -300 240 -500 {lab=VDD}
 N 260 -270 260 -200 {lab=PBD}
 N 260 -200 260 -100 {lab=PBD}
-N 260 -100 260 270 {lab=PBD}
+N 260 -100 260 -30 {lab=PBD}
+N 260 30 260 60 {lab=PCD}
+N 300 0 340 0 {lab=PCD}
+N 340 0 340 60 {lab=PCD}
+N 260 60 340 60 {lab=PCD}
+N 260 60 260 270 {lab=PCD}
 N 160 -270 160 -200 {lab=PBD}
 N 160 -200 260 -200 {lab=PBD}
 N 260 -200 340 -200 {lab=PBD}
@@ -144,23 +149,28 @@ N 980 -380 980 -300 {lab=PBD}
 N 460 -330 460 -500 {lab=VDD}
 N 460 -300 480 -300 {lab=VDD}
 N 480 -300 480 -500 {lab=VDD}
-N 460 -270 460 -200 {lab=IB1}
+N 460 -270 460 -230 {lab=PS1}
+N 460 -170 460 -120 {lab=IB1}
 N 600 -330 600 -500 {lab=VDD}
 N 600 -300 620 -300 {lab=VDD}
 N 620 -300 620 -500 {lab=VDD}
-N 600 -270 600 -200 {lab=IB2}
+N 600 -270 600 -230 {lab=PS2}
+N 600 -170 600 -120 {lab=IB2}
 N 740 -330 740 -500 {lab=VDD}
 N 740 -300 760 -300 {lab=VDD}
 N 760 -300 760 -500 {lab=VDD}
-N 740 -270 740 -200 {lab=IB3}
+N 740 -270 740 -230 {lab=PS3}
+N 740 -170 740 -120 {lab=IB3}
 N 880 -330 880 -500 {lab=VDD}
 N 880 -300 900 -300 {lab=VDD}
 N 900 -300 900 -500 {lab=VDD}
-N 880 -270 880 -200 {lab=IB4}
+N 880 -270 880 -230 {lab=PS4}
+N 880 -170 880 -120 {lab=IB4}
 N 1020 -330 1020 -500 {lab=VDD}
 N 1020 -300 1040 -300 {lab=VDD}
 N 1040 -300 1040 -500 {lab=VDD}
-N 1020 -270 1020 -200 {lab=IB5}
+N 1020 -270 1020 -230 {lab=PS5}
+N 1020 -170 1020 -120 {lab=IB5}
 N 1300 -410 1300 -500 {lab=VDD}
 N 1300 -380 1320 -380 {lab=VDD}
 N 1320 -380 1320 -500 {lab=VDD}
@@ -225,17 +235,19 @@ C {lab_pin.sym} 260 -100 0 1 {name=l10 lab=PBD}
 T {pMOS diode,
 10 uA} 280 -180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 440 -300 0 0 {name=MP1 W=40 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-T {stim_gm} 470 -100 0 0 0.2 0.2 {}
+T {stim_gm} 470 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 580 -300 0 0 {name=MP2 W=40 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-T {stim_cmfb} 610 -100 0 0 0.2 0.2 {}
+T {stim_cmfb} 610 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 720 -300 0 0 {name=MP3 W=40 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-T {A1} 750 -100 0 0 0.2 0.2 {}
+T {A1} 750 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 860 -300 0 0 {name=MP4 W=40 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-T {A2} 890 -100 0 0 0.2 0.2 {}
+T {A2} 890 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 -300 0 0 {name=MP5 W=40 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-T {stim_trim_dac} 1030 -100 0 0 0.2 0.2 {}
-T {MP1 to MP5 copy the pMOS diode,
-10 uA to each block} 420 -40 0 0 0.2 0.2 {}
+T {stim_trim_dac} 1030 -80 0 0 0.2 0.2 {}
+T {MP1 to MP5 copy the pMOS diode, 10 uA to each block. MP1C to MP5C hold
+each copy's drain at PBD, so every copy is within 0.7% of the pin at every corner.
+Their L = 8 keeps impact ionisation small with 4.5 V across them (an L = 2
+cascode adds 13% at ss). They stay saturated up to 3 V on the block side at ss.} 420 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} -180 300 0 0 {name=PD1 W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} -240 300 0 0 {name=l11 lab=PDH}
 T {nMOS mirror off} -260 360 0 0 0.2 0.2 {}
@@ -269,3 +281,73 @@ in power-down} 1560 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1420 200 0 0 {name=CV W=100 L=100 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1360 -100 0 0 {name=l24 lab=VMID}
 T {20 pF filter} 1440 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 280 0 0 1 {name=MP0C W=40 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 240 0 0 0 {name=l25 lab=VDD}
+C {lab_pin.sym} 340 60 0 1 {name=l26 lab=PCD}
+T {cascode diode, 40/8 like
+MP1C to MP5C, so PCD sits
+one Vsg below PBD} 360 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 440 -200 0 0 {name=MP1C W=40 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 420 -200 0 0 {name=l27 lab=PCD}
+C {lab_pin.sym} 480 -200 0 1 {name=l28 lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 580 -200 0 0 {name=MP2C W=40 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 560 -200 0 0 {name=l29 lab=PCD}
+C {lab_pin.sym} 620 -200 0 1 {name=l30 lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 720 -200 0 0 {name=MP3C W=40 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 700 -200 0 0 {name=l31 lab=PCD}
+C {lab_pin.sym} 760 -200 0 1 {name=l32 lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 860 -200 0 0 {name=MP4C W=40 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 840 -200 0 0 {name=l33 lab=PCD}
+C {lab_pin.sym} 900 -200 0 1 {name=l34 lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 -200 0 0 {name=MP5C W=40 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 980 -200 0 0 {name=l35 lab=PCD}
+C {lab_pin.sym} 1040 -200 0 1 {name=l36 lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 140 100 0 0 {name=PD3 W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 120 100 0 0 {name=l37 lab=PDBH}
+C {lab_pin.sym} 160 70 0 1 {name=l38 lab=VDD}
+C {lab_pin.sym} 180 100 0 1 {name=l39 lab=VDD}
+C {lab_pin.sym} 160 130 0 1 {name=l40 lab=PCD}
+T {cascode gates off} 60 160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 440 140 0 0 {name=PD4 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 420 140 0 0 {name=l41 lab=PDBH}
+C {lab_pin.sym} 460 110 0 1 {name=l42 lab=VDD}
+C {lab_pin.sym} 480 140 0 1 {name=l43 lab=VDD}
+C {lab_pin.sym} 460 170 0 1 {name=l44 lab=PS1}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 580 140 0 0 {name=PD5 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 560 140 0 0 {name=l45 lab=PDBH}
+C {lab_pin.sym} 600 110 0 1 {name=l46 lab=VDD}
+C {lab_pin.sym} 620 140 0 1 {name=l47 lab=VDD}
+C {lab_pin.sym} 600 170 0 1 {name=l48 lab=PS2}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 720 140 0 0 {name=PD6 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 700 140 0 0 {name=l49 lab=PDBH}
+C {lab_pin.sym} 740 110 0 1 {name=l50 lab=VDD}
+C {lab_pin.sym} 760 140 0 1 {name=l51 lab=VDD}
+C {lab_pin.sym} 740 170 0 1 {name=l52 lab=PS3}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 860 140 0 0 {name=PD7 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 840 140 0 0 {name=l53 lab=PDBH}
+C {lab_pin.sym} 880 110 0 1 {name=l54 lab=VDD}
+C {lab_pin.sym} 900 140 0 1 {name=l55 lab=VDD}
+C {lab_pin.sym} 880 170 0 1 {name=l56 lab=PS4}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 140 0 0 {name=PD8 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 980 140 0 0 {name=l57 lab=PDBH}
+C {lab_pin.sym} 1020 110 0 1 {name=l58 lab=VDD}
+C {lab_pin.sym} 1040 140 0 1 {name=l59 lab=VDD}
+C {lab_pin.sym} 1020 170 0 1 {name=l60 lab=PS5}
+T {PD4 to PD8 pull the cascode sources PS1 to PS5 to VDD in power-down} 420 200 0 0 0.2 0.2 {}
+N 260 0 240 0 {lab=VDD}
+N 160 100 180 100 {lab=VDD}
+N 460 -200 480 -200 {lab=VDD}
+N 460 140 480 140 {lab=VDD}
+C {lab_pin.sym} 460 -230 0 1 {name=l61 lab=PS1}
+N 600 -200 620 -200 {lab=VDD}
+N 600 140 620 140 {lab=VDD}
+C {lab_pin.sym} 600 -230 0 1 {name=l62 lab=PS2}
+N 740 -200 760 -200 {lab=VDD}
+N 740 140 760 140 {lab=VDD}
+C {lab_pin.sym} 740 -230 0 1 {name=l63 lab=PS3}
+N 880 -200 900 -200 {lab=VDD}
+N 880 140 900 140 {lab=VDD}
+C {lab_pin.sym} 880 -230 0 1 {name=l64 lab=PS4}
+N 1020 -200 1040 -200 {lab=VDD}
+N 1020 140 1040 140 {lab=VDD}
+C {lab_pin.sym} 1020 -230 0 1 {name=l65 lab=PS5}
