@@ -481,8 +481,8 @@ lappend rows [list \
     [nmos XMB8 REFP IBGM VSS VSS 16 8] \
     [nmos XMB8B REFP IBGM VSS VSS 16 8] \
     [nmos XMTP TP IBGM VSS VSS 8 8] \
-    [nmos XMSF VBN IBGM VSS VSS 64 8 4] \
-    [nmos XMSN VBN RNI VSS VSS 4 1] \
+    [nmos XMSF VBN IBGM VSS VSS 32 8 2] \
+    [nmos XMSN VBN RNI VSS VSS 10 1] \
     [nmos XMB6 VCN VCN VSS VSS 1.65 6] \
     [nmos XMLN1 ODN ODN VSS VSS 2 2] \
     [nmos XMLN2 RNO ODN VSS VSS 2 2] \
@@ -554,11 +554,11 @@ lappend rows [list \
     [pmos XMB7 R7 PBG VDD VDD 81.6 8 2] \
     [pmos XMB7C REFN VCP R7 VDD 20 1] \
     [pmos XMTN TN PBG VDD VDD 20 8] \
-    [pmos XMSFR VBPR PBG VDD VDD 80 8 2] \
-    [pmos XMSFM CMC PBG VDD VDD 80 8 2] \
-    [pmos XMSPR VBPR RPI VDD VDD 10 1] \
-    [pmos XMSPM CMC RPO VDD VDD 10 1] \
-    [pmos XMB4 VCP VCP VDD VDD 1.2 2] \
+    [pmos XMSFR VBPR PBG VDD VDD 60 8 2] \
+    [pmos XMSFM CMC PBG VDD VDD 60 8 2] \
+    [pmos XMSPR VBPR RPI VDD VDD 30 1 2] \
+    [pmos XMSPM CMC RPO VDD VDD 30 1 2] \
+    [pmos XMB4 VCP VCP VDD VDD 1.4 2] \
     [pmos XMLP1 ODP ODP VDD VDD 5 2] \
     [pmos XMLP2 RPO ODP VDD VDD 5 2] \
     [pmos XMAN1 ODN GNR TN TN 10 2] \
