@@ -553,7 +553,7 @@ lappend rows [list \
     [pmos XMB5 VCN PBG VDD VDD 40 8] \
     [pmos XMB7 R7 PBG VDD VDD 81.6 8 2] \
     [pmos XMB7C REFN VCP R7 VDD 20 1] \
-    [pmos XMTN TN PBG VDD VDD 20 8] \
+    [pmos XMTN TN PBG VDD VDD 12 8] \
     [pmos XMSFR VBPR PBG VDD VDD 60 8 2] \
     [pmos XMSFM CMC PBG VDD VDD 60 8 2] \
     [pmos XMSPR VBPR RPI VDD VDD 30 1 2] \
