@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the requirements before design work, and a second review of the plan added cases S1 to S3. A review of the first landed channel, by reading it and by short runs of single benches, added R13 to R20, and a review of the signed-off channel added R21 to R41 in the same way. Each case below names the test or run that covers it, or says that it is still open. A row that a case put in front of the design and that the design misses is listed in signoff/pending with its figure.
+The plan was reviewed against the requirements before design work, and a second review of the plan added cases S1 to S3. A review of the first landed channel, by reading it and by short runs of single benches, added R13 to R20, and a review of the signed-off channel added R21 to R41 in the same way, and a review of the landing that measured every row as stated added R42 to R46 and, on the plan's fourth revision, U1 to U3. Each case below names the test or run that covers it, or says that it is still open. A row that a case put in front of the design and that the design misses is listed in signoff/pending with its figure.
 
 .. list-table::
    :header-rows: 1
@@ -134,8 +134,8 @@ The plan was reviewed against the requirements before design work, and a second 
    * - R22
      - The incremental transfer at ss falls from 2.51 to 1.56 mA/V between 1.91 and 2.06 mA, the clamp's knee inside the range.
      - Serious
-     - Open in the circuit. The knee is now measured.
-     - Own row transfer_knee (dI/dVIN at ±2.2 mA at least 0.9 of the best-fit slope, every corner); pending at ss.
+     - The clamp was redrawn (R42), and its knee sits near 2.5 mA of net current.
+     - Own row transfer_knee (dI/dVIN at ±2.2 mA at least 0.9 of the best-fit slope, every corner).
    * - R23
      - model_agreement compared the transistors with their own fit at trim code 0, and a flipped trim sign left it unchanged.
      - Serious
@@ -179,7 +179,7 @@ The plan was reviewed against the requirements before design work, and a second 
    * - R31
      - At ss the nMOS replica loop's controlled sink keeps 0.29 µA, and with IBIAS 5% high the loop rails.
      - Serious
-     - Open in the circuit. The bench's IBIAS source is cascoded, so 10 µA is 10 µA, and ibias_scale sets it 5% low and high.
+     - The fixed parts of the replica loops were halved and the controlled devices resized so their gates sit near their amplifiers' load diodes. Each controlled part keeps at least half of its loop's current at every corner with IBIAS ±5%. The bench's IBIAS source is cascoded, so 10 µA is 10 µA, and ibias_scale sets it 5% low and high.
      - Own rows cm_error_bias, headroom_bias, cmfb_stability_bias, cmfb_phase_margin_bias and drive_stability_bias at ss and ff; those that miss are pending.
    * - R32
      - Over mismatch the output common mode sits 40 to 272 mV from VMID and the headroom falls under 0.1 V.
@@ -189,7 +189,7 @@ The plan was reviewed against the requirements before design work, and a second 
    * - R33
      - The clamp limits the output device, not the electrode, and a step of VIN to a rail peaks at 4.17 mA at fs.
      - Serious
-     - Open in the circuit.
+     - The clamp senses each half's net current (R42, U1). The step is still open (U3).
      - Own rows overload_mismatch (10 samples) and overload_step (peak on a step to either rail, real electrode); overload_step is pending.
    * - R34
      - With DVDD absent the level shifters hold either state, so the channel can sit awake and open with any trim code.
@@ -199,8 +199,8 @@ The plan was reviewed against the requirements before design work, and a second 
    * - R35
      - At ±1 V of input the pMOS cascode leaves saturation at ss, while the datasheet gives ±1 V as the linear range.
      - Serious
-     - Open in the circuit. The datasheet gives the input for ±2 mA at each corner.
-     - Own row headroom_range at every corner; pending.
+     - A wider VCP diode (XMB4) shares the pMOS stack between the output device and its cascode. The datasheet gives the input for ±2 mA at each corner.
+     - Own row headroom_range at every corner.
    * - R36
      - Net charge over mismatch reaches 0.58% at sf, with an 11 µA phase asymmetry.
      - Minor
@@ -231,3 +231,43 @@ The plan was reviewed against the requirements before design work, and a second 
      - Minor
      - Open.
      - Not covered yet.
+   * - R42
+     - The clamp's comparison trips early and softly. At ss its node rises from 0.28 V at 1.5 mA to 0.93 V at 2.0 mA, because the copy reaches the reference through a mirror at unequal drain voltages into a sink out of saturation.
+     - Serious
+     - Each half meets its net current directly on a high-impedance node against its own reference on a long device, with no mirror in between, and a long detector drives the clamp device. The node sits 4.33 V and 4.27 V (nMOS clamp) at 2.0 and 2.3 mA at ss, where its detector conducts near 3.3 V.
+     - nonlinearity, core_nonlinearity, model_agreement and transfer_knee at every corner; overload and overload_mismatch.
+   * - R43
+     - The IBIAS copies sit 3.4 to 4.2 V from their diode's voltage and read up to 5.8% (tt) and 8.5% (fs) off the pin.
+     - Serious
+     - Every copy is cascoded from a stacked diode, so its drain sits at its diode's voltage. Impact ionisation, not only channel-length modulation, made the error, so the cascodes are L = 8 µm.
+     - Own row bias_copies (stim_bias alone, every corner).
+   * - R44
+     - A project path with capitals breaks every co-simulated bench, because ngspice folds the d_cosim path to lower case.
+     - Serious
+     - The benches copy the compiled sequencer into the run folder and name it there by a lower-case relative path, and a run in which Icarus cannot open its file stops.
+     - tests/test_channel.py runs wake at tt from a copy of the project in a folder whose path has capitals, with an empty HOME; it failed before the change.
+   * - R45
+     - Every operating point falls back to gmin stepping, about 2 s each.
+     - Minor
+     - Open. The op-amps' power-down switches are not the cause in the channel, and no start or option that was tried removes the fallback (doc/notes.md).
+     - Not covered. linearity and core still ramp VIN and check the ramp against operating points inside ±2.2 mA.
+   * - R46
+     - The drive's error over mismatch is set by the op-amps' offset, twice over on VN (8.4 mV against 2 mV).
+     - Serious
+     - Open.
+     - Own row drive_error_mismatch; pending.
+   * - U1
+     - A clamp that senses one device starts and ends at currents that differ by the weak device's current.
+     - Serious
+     - The clamp subtracts a same-ratio copy of the weak device from the strong device's copy.
+     - transfer_knee and overload_mismatch.
+   * - U2
+     - The IBIAS copies' error was missing from the clamp threshold's spread.
+     - Serious
+     - The clamp's references are long copies of the IBIAS diode, and the copies from stim_bias follow the pin within 0.65%.
+     - bias_copies, and overload at IBIAS 5% high.
+   * - U3
+     - A gate clamp cannot hold 3 mA on a step of VIN to a rail.
+     - Serious
+     - Open. Three gate-clamp attempts (doc/attempts/) read 4.26 to 4.51 mA at fs, and the limiter inside the op-amp loops is not built.
+     - Own row overload_step; pending.

@@ -516,7 +516,7 @@ lappend rows [list \
     [nmos CXPD1 IBCM PDH VSS VSS 2 0.5] \
     [nmos CXPD3 DN PDH VSS VSS 2 0.5] \
     [nmos CXPD5 DN1 PDH VSS VSS 2 0.5] \
-    [list [make_cap XCCN 30 30] wire_cap RNO VSS] \
+    [list [make_cap XCCN 60 60] wire_cap RNO VSS] \
     [list [make_cap XCKPP 40 40] wire_cap DPP VSS] \
     [list [make_cap XCKPN 40 40] wire_cap DPN VSS] \
     [list [make_cap CXCZ 12 12] wire_cap S1 S2] \
@@ -594,7 +594,7 @@ lappend rows [list \
     [pmos CXMP2 CMC DP VDD VDD 5 2] \
     [pmos CXPD2 PBC PDBH VDD VDD 2 0.5] \
     [pmos CXPD4 DP PDBH VDD VDD 2 0.5] \
-    [list [make_cap XCCP 42 42] wire_cap RPO VDD down] \
+    [list [make_cap XCCP 60 60] wire_cap RPO VDD down] \
     [list [make_cap XCKNP 40 40] wire_cap DNP VDD down] \
     [list [make_cap XCKNN 40 40] wire_cap DNN VDD down] \
 ]
