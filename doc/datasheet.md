@@ -15,7 +15,7 @@ Every figure below names the run that made it. Runs of the channel simulate stim
 | VDD, VSS | supply | 5 V | 4.5 to 5.5 V |
 | DVDD | supply | 1.8 V | Input level shifters only |
 | IBIAS | input | analog | 10 µA sourced from VDD into the macro. Opened, and pulled to VDD, in power-down |
-| VIN | input | analog | VMID ± 1 V. Beyond that range, up to either rail, the clamp holds the current below 3 mA |
+| VIN | input | analog | VMID ± 1 V. Beyond that range, up to either rail, the clamp holds the DC current below 3 mA. A step of VIN to a rail peaks higher (overload step row) |
 | VMID | output | analog | Half-supply reference for the circuit that drives VIN |
 | OUTP, OUTN | output | analog | Electrode terminals. Current flows out of OUTP when VIN is above VMID |
 | PD | input | DVDD | High powers the channel down |
@@ -121,6 +121,8 @@ The output current is set by the output pairs' square-law currents, which subtra
 <!-- END TRANSFER -->
 
 The transfer is not trimmed. A system that needs a fixed current per volt calibrates it at its own temperature.
+
+Each half's clamp compares its net current with its own copy of IBIAS and holds it near 2.5 mA, so the transfer is straight to ±2.2 mA at every corner (the knee row). At fs, where the transfer is highest, ±1 V of input lies at the clamp.
 
 ![transfer and its deviation from the best-fit line at each corner](datasheet_transfer.png)
 
