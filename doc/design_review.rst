@@ -200,12 +200,12 @@ The plan was reviewed against the requirements before design work, and a second 
      - At ±1 V of input the pMOS cascode leaves saturation at ss, while the datasheet gives ±1 V as the linear range.
      - Serious
      - A wider VCP diode (XMB4) shares the pMOS stack between the output device and its cascode. The datasheet gives the input for ±2 mA at each corner.
-     - Own row headroom_range at every corner.
+     - Own row headroom_range at every corner; pending at ss (0.092 V), since with the clamp near 2.5 mA the input of ±1 V now drives 2.48 mA there.
    * - R36
      - Net charge over mismatch reaches 0.58% at sf, with an 11 µA phase asymmetry.
      - Minor
-     - Open in the circuit. The mismatch row runs on a pair with PD and SHORT from sources, which costs a third of the sequencer's bench.
-     - Own row net_charge_mismatch (5 samples at every corner) beside net_charge; pending at ss (3.19%).
+     - The phases sat on the clamp's knee at ss, which R42 removed. The mismatch row runs on a pair with PD and SHORT from sources, which costs a third of the sequencer's bench.
+     - Own row net_charge_mismatch (5 samples at every corner) beside net_charge. With the clamp's knee out of the range it is met, at 0.99% at worst (ff, sample 3), which leaves little margin.
    * - R37
      - Nodes float in power-down, and several sizing notes beside devices disagree with simulation.
      - Minor

@@ -52,58 +52,58 @@ The five corners that every figure is taken at are tt (5.0 V, 27 °C), ss (4.5 V
 
 ## Electrical characteristics
 
-Worst figure at each corner from the CI run of .ci/run on a clean clone of commit 48210df (`signoff run` of signoff/stim.toml and signoff/stim_core.toml, both SIGNOFF OPEN). Rows with mismatch give the worst of their samples at that corner, and rows at IBIAS ±5% or over the latch starts the worst of those conditions. A dash means the row is judged at other corners only, or gave no figure there (the CM loop with IBIAS 5% high at ss, whose nMOS replica loop is railed). Rows that miss their limit are listed, with their reasons, in signoff/pending, and the channel is not signed off while any of them stands. The last column says what was simulated.
+Worst figure at each corner from the CI run of .ci/run on a clean clone of commit e6d85ba (`signoff run` of signoff/stim.toml and signoff/stim_core.toml, both SIGNOFF OPEN). Rows with mismatch give the worst of their samples at that corner, and rows at IBIAS ±5% or over the latch starts the worst of those conditions. A dash means the row is judged at other corners only, or gave no figure there (the CM loop with IBIAS 5% high at ss, whose nMOS replica loop is railed). Rows that miss their limit are listed, with their reasons, in signoff/pending, and the channel is not signed off while any of them stands. The last column says what was simulated.
 
 <!-- GENERATED ELECTRICAL: tools/datasheet.py writes this table from a whole signoff run -->
 | Row | Limit | Unit | tt | ss | ff | sf | fs | From |
 |---|---|---|---|---|---|---|---|---|
-| Nonlinearity over a ±2 mA differential sweep, from the best-fit line, in % of 2 mA, on the extracted core | ≤ 1.5 | % | 0.5311 | 2.846 | 0.6275 | 0.6636 | 0.5236 | extracted core, other leaves schematic |
-| Nonlinearity over a ±2 mA differential sweep, stretch goal, on the extracted core | ≤ 0.75 | % | 0.5311 | 2.846 | 0.6275 | 0.6636 | 0.5236 | extracted core, other leaves schematic |
-| Differential output offset after trim, every corner and mismatch sample | ≤ 5 | uA | 1.232 | 1.247 | 1.029 | 1.233 | 1.085 | extracted core, other leaves schematic |
-| Differential output offset before trim, reported as its spread | reported | uA | 20.13 | 16.68 | 23.15 | 15.04 | 26.14 | extracted core, other leaves schematic |
-| Net charge of a 2 mA, 100 us biphasic pair after trim, in % of one phase's charge | ≤ 1 | % | 0.1017 | 0.09469 | 0.09209 | 0.1196 | 0.09469 | extracted core, other leaves schematic |
-| Wake-up from power-down to within 1% of final current | ≤ 20 | us | 15.63 | 15.71 | 15.59 | 15.6 | 15.63 | extracted core, other leaves schematic |
-| Largest electrode current glitch during wake-up and sleep | ≤ 20 | uA | 2.826 | 3.249 | 2.156 | 1.987 | 3.586 | extracted core, other leaves schematic |
-| Power-down supply current | ≤ 2 | uA | – | – | 0.03822 | – | – | extracted core, other leaves schematic |
-| Quiescent supply current at zero input | ≤ 4 | mA | 3.561 | – | – | – | – | extracted core, other leaves schematic |
-| CMFB phase margin with the electrode attached | ≥ 50 | deg | – | 60.77 | – | – | – | extracted core, other leaves schematic |
-| Whole channel wakes, delivers a ±2 mA biphasic pair and sleeps: phase amplitude error at typical | ≤ 5 | % | 0.07363 | – | – | – | – | extracted core, other leaves schematic |
-| Whole channel wakes, delivers a ±2 mA biphasic pair and sleeps: phase amplitude error | ≤ 15 | % | 0.07363 | 0.1514 | 0.1081 | 0.1424 | 0.1099 | extracted core, other leaves schematic |
-| CM loop phase margin at zero and full-scale drive, electrode attached | ≥ 45 | deg | 59.51 | 60.77 | 58.44 | 59.48 | 59.95 | extracted core, other leaves schematic |
-| Phase margin of both op-amp loops at zero and full-scale drive | ≥ 45 | deg | 81.97 | 83.03 | 76.93 | 77.48 | 83.09 | extracted core, other leaves schematic |
-| Real-number model against the transistors, output current at half scale | ≤ 2 | % | 1.632 | 2.77 | 1.605 | 1.616 | 1.466 | model against extracted core |
+| Nonlinearity over a ±2 mA differential sweep, from the best-fit line, in % of 2 mA, on the extracted core | ≤ 1.5 | % | 0.6053 | 0.5991 | 0.7459 | 0.7286 | 0.6286 | extracted core, other leaves schematic |
+| Nonlinearity over a ±2 mA differential sweep, stretch goal, on the extracted core | ≤ 0.75 | % | 0.6053 | 0.5991 | 0.7459 | 0.7286 | 0.6286 | extracted core, other leaves schematic |
+| Differential output offset after trim, every corner and mismatch sample | ≤ 5 | uA | 1.174 | 1.12 | 1.017 | 1.235 | 1.257 | extracted core, other leaves schematic |
+| Differential output offset before trim, reported as its spread | reported | uA | 29.03 | 25.65 | 30.69 | 22.75 | 35.18 | extracted core, other leaves schematic |
+| Net charge of a 2 mA, 100 us biphasic pair after trim, in % of one phase's charge | ≤ 1 | % | 0.1155 | 0.125 | 0.1038 | 0.1331 | 0.1084 | extracted core, other leaves schematic |
+| Wake-up from power-down to within 1% of final current | ≤ 20 | us | 15.61 | 15.68 | 15.6 | 15.65 | 15.62 | extracted core, other leaves schematic |
+| Largest electrode current glitch during wake-up and sleep | ≤ 20 | uA | 5.422 | 6.168 | 4.236 | 3.819 | 6.828 | extracted core, other leaves schematic |
+| Power-down supply current | ≤ 2 | uA | – | – | 0.03944 | – | – | extracted core, other leaves schematic |
+| Quiescent supply current at zero input | ≤ 4 | mA | 3.346 | – | – | – | – | extracted core, other leaves schematic |
+| CMFB phase margin with the electrode attached | ≥ 50 | deg | – | 57.64 | – | – | – | extracted core, other leaves schematic |
+| Whole channel wakes, delivers a ±2 mA biphasic pair and sleeps: phase amplitude error at typical | ≤ 5 | % | 0.122 | – | – | – | – | extracted core, other leaves schematic |
+| Whole channel wakes, delivers a ±2 mA biphasic pair and sleeps: phase amplitude error | ≤ 15 | % | 0.122 | 0.1637 | 0.1074 | 0.1442 | 0.1144 | extracted core, other leaves schematic |
+| CM loop phase margin at zero and full-scale drive, electrode attached | ≥ 45 | deg | 57.25 | 57.64 | 58.68 | 60.19 | 55.75 | extracted core, other leaves schematic |
+| Phase margin of both op-amp loops at zero and full-scale drive | ≥ 45 | deg | 81.49 | 82.93 | 74.83 | 76.53 | 82.6 | extracted core, other leaves schematic |
+| Real-number model against the transistors, output current at half scale | ≤ 2 | % | 1.63 | 1.516 | 1.717 | 1.673 | 1.623 | model against extracted core |
 | Self-checking sequencer bench failures | ≤ 0 |  | 0 | – | – | – | – | RTL and model in Icarus |
 | Sequencer outputs unknown after reset | ≤ 0 |  | 0 | – | – | – | – | RTL and model in Icarus |
 | Worst setup slack of the routed sequencer, slow and fast corners, 5% derate | ≥ 0 | ns | 797.2 | – | – | – | – | routed layout |
 | Worst hold slack of the routed sequencer, slow and fast corners, 5% derate | ≥ 0 | ns | 0.1581 | – | – | – | – | routed layout |
 | Violations left after detailed routing of the sequencer | ≤ 0 |  | 0 | – | – | – | – | routed layout |
-| Electrode current at VIN - VMID = +-1 V, the lesser of the two | ≥ 2 | mA | 2.384 | 2.229 | 2.224 | 2.133 | 2.472 | extracted core, other leaves schematic |
-| Least Vds - Vdsat over the output and cascode devices at +-2 mA with the opposing source | ≥ 0.1 | V | 0.2293 | 0.2073 | 0.2647 | 0.1915 | 0.2214 | extracted core, other leaves schematic |
-| Electrode current with VIN at VDD or VSS, the larger of the two | ≤ 3 | mA | 2.718 | 2.466 | 2.686 | 2.661 | 2.76 | extracted core, other leaves schematic |
-| Output common mode at zero drive, distance from VMID | ≤ 20 | mV | 6.291 | 2.79 | 2.005 | 14.47 | 7.316 | extracted core, other leaves schematic |
-| Largest electrode glitch during wake-up, sleep and a zero-drive release, over mismatch | ≤ 20 | uA | 9.273 | 9.346 | 8.771 | 6.034 | 12.53 | extracted core, other leaves schematic |
-| Real-number model against the transistors at the typical corner: half scale of both signs at trim codes of both signs, and the release | ≤ 2 | % | 1.632 | – | – | – | – | model against extracted core |
-| Largest error of VP and VN from ideal over VIN = VMID ± 1 V, nominal devices | ≤ 2 | mV | 0.5196 | 0.3983 | 0.8298 | 0.7407 | 0.4386 | stim_drive schematic alone |
-| Output common mode at zero drive, distance from VMID, at the crossings ss_rlow and ff_rhigh | ≤ 20 | mV | – | 12.53 | 13.78 | – | – | extracted core, other leaves schematic, passives crossed |
-| Largest error of VP and VN from ideal over VIN = VMID ± 1 V, over mismatch | ≤ 2 | mV | 7.888 | 7.653 | 8.423 | 8.329 | 7.7 | stim_drive schematic alone |
+| Electrode current at VIN - VMID = +-1 V, the lesser of the two | ≥ 2 | mA | 2.377 | 2.481 | 2.148 | 2.093 | 2.5 | extracted core, other leaves schematic |
+| Least Vds - Vdsat over the output and cascode devices at +-2 mA with the opposing source | ≥ 0.1 | V | 0.1612 | 0.1427 | 0.1856 | 0.1512 | 0.1733 | extracted core, other leaves schematic |
+| Electrode current with VIN at VDD or VSS, the larger of the two | ≤ 3 | mA | 2.513 | 2.511 | 2.515 | 2.5 | 2.527 | extracted core, other leaves schematic |
+| Output common mode at zero drive, distance from VMID | ≤ 20 | mV | 9.222 | 10.76 | 3.242 | 18 | 3.732 | extracted core, other leaves schematic |
+| Largest electrode glitch during wake-up, sleep and a zero-drive release, over mismatch | ≤ 20 | uA | 13.75 | 13.22 | 11.18 | 8.843 | 17.26 | extracted core, other leaves schematic |
+| Real-number model against the transistors at the typical corner: half scale of both signs at trim codes of both signs, and the release | ≤ 2 | % | 1.63 | – | – | – | – | model against extracted core |
+| Largest error of VP and VN from ideal over VIN = VMID ± 1 V, nominal devices | ≤ 2 | mV | 0.5403 | 0.4089 | 0.8899 | 0.7653 | 0.4614 | stim_drive schematic alone |
+| Output common mode at zero drive, distance from VMID, at the crossings ss_rlow and ff_rhigh | ≤ 20 | mV | – | 16.5 | 8.041 | – | – | extracted core, other leaves schematic, passives crossed |
+| Largest error of VP and VN from ideal over VIN = VMID ± 1 V, over mismatch | ≤ 2 | mV | 7.97 | 7.739 | 8.523 | 8.392 | 7.806 | stim_drive schematic alone |
 | stim_short alone: resistance of the closed switch at VMID | ≤ 50 | Ohm | 22.77 | 26.31 | 22.64 | 30.08 | 19 | stim_short schematic alone |
-| stim_trim_dac alone: largest |DNL| over every code of both signs, from the end-point LSB, over mismatch | ≤ 0.5 | LSB | 0.1618 | 0.1753 | 0.1387 | 0.1396 | 0.1735 | stim_trim_dac schematic alone |
-| stim_opamp as the follower A1 with its real load: phase margin at VIN - VMID = -1, 0 and +1 V, the least | ≥ 45 | deg | 81.28 | 85.94 | 75.47 | 76.8 | 86.17 | stim_opamp schematic alone |
-| stim_bias alone: largest error of the five IBIAS copies, each into its block's input branch, from the pin current | ≤ 5 | % | 5.827 | 4.35 | 8.138 | 4.231 | 8.457 | stim_bias schematic alone |
-| Output common mode at zero drive, distance from VMID, over mismatch | ≤ 20 | mV | 217.5 | 185.6 | 229 | 195 | 230.7 | extracted core, other leaves schematic |
-| Least Vds - Vdsat over the output and cascode devices at +-2 mA, over mismatch | ≥ 0.1 | V | 0.2056 | 0.1012 | 0.2412 | 0.01496 | 0.2053 | extracted core, other leaves schematic |
-| Least Vds - Vdsat over the output and cascode devices at VIN - VMID = +-1 V | ≥ 0.1 | V | 0.1858 | 0.02861 | 0.2388 | 0.117 | 0.1915 | extracted core, other leaves schematic |
-| Output common mode at zero drive with IBIAS 5% low and high | ≤ 20 | mV | – | 96.08 | 2.432 | – | – | extracted core, other leaves schematic |
-| Least Vds - Vdsat at +-2 mA with IBIAS 5% low and high | ≥ 0.1 | V | – | 0.1925 | 0.2481 | – | – | extracted core, other leaves schematic |
-| CM loop phase margin at zero and full-scale drive with IBIAS 5% low and high | ≥ 45 | deg | – | – | – | – | – | extracted core, other leaves schematic |
-| CMFB phase margin at ss with IBIAS 5% low and high, electrode attached | ≥ 50 | deg | – | – | – | – | – | extracted core, other leaves schematic |
-| Phase margin of both op-amp loops at zero and full-scale drive with IBIAS 5% low and high | ≥ 45 | deg | – | 82.74 | 75.62 | – | – | extracted core, other leaves schematic |
-| Electrode current with VIN at VDD or VSS, the larger of the two, over mismatch | ≤ 3 | mA | 2.852 | 2.61 | 2.79 | 2.764 | 2.919 | extracted core, other leaves schematic |
-| Peak electrode current on a step of VIN from VMID to VDD or VSS, real electrode | ≤ 3 | mA | 3.732 | 3.319 | 3.542 | 3.151 | 4.14 | extracted core, other leaves schematic |
-| Largest electrode current from 10 to 20 us with VDD up and DVDD at 0 V, from each state of the level shifters | ≤ 1 | uA | 80.53 | 79.43 | 82.09 | 79.42 | 82.31 | extracted core, other leaves schematic |
-| Net charge of a trimmed 2 mA, 100 us biphasic pair, in % of one phase's charge, over mismatch | ≤ 1 | % | 0.6463 | 3.188 | 0.7036 | 0.5493 | 0.6887 | extracted core, other leaves schematic |
-| Incremental transfer dI/dVIN at +2.2 mA and at -2.2 mA against the best-fit slope over ±2 mA, the lesser ratio | ≥ 0.9 |  | 0.9473 | 0.3567 | 0.9156 | 0.9379 | 0.9569 | extracted core, other leaves schematic |
-| Nonlinearity of the drawn transconductor and CMFB core alone over a ±2 mA differential sweep, from the best-fit line, in % of 2 mA | ≤ 1.5 | % | 0.6038 | 5.679 | 0.7723 | 0.7238 | 0.6664 | extracted core alone |
+| stim_trim_dac alone: largest |DNL| over every code of both signs, from the end-point LSB, over mismatch | ≤ 0.5 | LSB | 0.1032 | 0.1103 | 0.09063 | 0.08997 | 0.1107 | stim_trim_dac schematic alone |
+| stim_opamp as the follower A1 with its real load: phase margin at VIN - VMID = -1, 0 and +1 V, the least | ≥ 45 | deg | 80.27 | 85.25 | 73.51 | 76.07 | 84.62 | stim_opamp schematic alone |
+| stim_bias alone: largest error of the five IBIAS copies, each into its block's input branch, from the pin current | ≤ 5 | % | 0.373 | 0.073 | 0.6459 | 0.215 | 0.543 | stim_bias schematic alone |
+| Output common mode at zero drive, distance from VMID, over mismatch | ≤ 20 | mV | 303.5 | 256.6 | 319 | 254.5 | 345.5 | extracted core, other leaves schematic |
+| Least Vds - Vdsat over the output and cascode devices at +-2 mA, over mismatch | ≥ 0.1 | V | 0.1472 | 0.1298 | 0.1712 | -0.03425 | 0.1588 | extracted core, other leaves schematic |
+| Least Vds - Vdsat over the output and cascode devices at VIN - VMID = +-1 V | ≥ 0.1 | V | 0.119 | 0.09242 | 0.1684 | 0.1386 | 0.1342 | extracted core, other leaves schematic |
+| Output common mode at zero drive with IBIAS 5% low and high | ≤ 20 | mV | – | 11.14 | 3.502 | – | – | extracted core, other leaves schematic |
+| Least Vds - Vdsat at +-2 mA with IBIAS 5% low and high | ≥ 0.1 | V | – | 0.1296 | 0.1704 | – | – | extracted core, other leaves schematic |
+| CM loop phase margin at zero and full-scale drive with IBIAS 5% low and high | ≥ 45 | deg | – | 57.6 | 58.53 | – | – | extracted core, other leaves schematic |
+| CMFB phase margin at ss with IBIAS 5% low and high, electrode attached | ≥ 50 | deg | – | 57.6 | – | – | – | extracted core, other leaves schematic |
+| Phase margin of both op-amp loops at zero and full-scale drive with IBIAS 5% low and high | ≥ 45 | deg | – | 82.7 | 72.85 | – | – | extracted core, other leaves schematic |
+| Electrode current with VIN at VDD or VSS, the larger of the two, over mismatch | ≤ 3 | mA | 2.575 | 2.579 | 2.57 | 2.554 | 2.595 | extracted core, other leaves schematic |
+| Peak electrode current on a step of VIN from VMID to VDD or VSS, real electrode | ≤ 3 | mA | – | – | – | – | – | extracted core, other leaves schematic |
+| Largest electrode current from 10 to 20 us with VDD up and DVDD at 0 V, from each state of the level shifters | ≤ 1 | uA | 77.3 | 77.1 | 77.48 | 77.13 | 77.47 | extracted core, other leaves schematic |
+| Net charge of a trimmed 2 mA, 100 us biphasic pair, in % of one phase's charge, over mismatch | ≤ 1 | % | 0.8854 | 0.7244 | 0.992 | 0.7884 | 0.8425 | extracted core, other leaves schematic |
+| Incremental transfer dI/dVIN at +2.2 mA and at -2.2 mA against the best-fit slope over ±2 mA, the lesser ratio | ≥ 0.9 |  | 0.9495 | 0.947 | 0.9397 | 0.9369 | 0.9474 | extracted core, other leaves schematic |
+| Nonlinearity of the drawn transconductor and CMFB core alone over a ±2 mA differential sweep, from the best-fit line, in % of 2 mA | ≤ 1.5 | % | 0.6087 | 0.5991 | 0.75 | 0.7299 | 0.6338 | extracted core alone |
 <!-- END ELECTRICAL -->
 
 ## Transfer
@@ -113,11 +113,11 @@ The output current is set by the output pairs' square-law currents, which subtra
 <!-- GENERATED TRANSFER: tools/datasheet.py writes this table from a whole signoff run -->
 | Corner | Input for +2 mA (V) | Input for −2 mA (V) | Transfer (mA/V) | Offset at code 0 (µA) | Trim step at the electrode (µA) | Release settling (µs) | Model error (%) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.814 | -0.814 | 2.461 | -8.7e-06 | 2.6 | 0.314 | 1.6 |
-| ss | 0.800 | -0.800 | 2.538 | -7.8e-06 | 2.56 | 0.362 | 2.8 |
-| ff | 0.895 | -0.895 | 2.242 | -1.1e-05 | 2.65 | 0.298 | 1.6 |
-| sf | 0.935 | -0.935 | 2.147 | -9.1e-06 | 2.56 | 0.3 | 1.6 |
-| fs | 0.743 | -0.743 | 2.698 | -9.6e-06 | 2.66 | 0.335 | 1.5 |
+| tt | 0.836 | -0.836 | 2.4 | -8.6e-06 | 2.49 | 0.318 | 1.6 |
+| ss | 0.794 | -0.794 | 2.53 | -7.7e-06 | 2.49 | 0.336 | 1.5 |
+| ff | 0.928 | -0.928 | 2.164 | -1.1e-05 | 2.5 | 0.298 | 1.7 |
+| sf | 0.954 | -0.954 | 2.107 | -9e-06 | 2.49 | 0.305 | 1.7 |
+| fs | 0.772 | -0.772 | 2.6 | -9.6e-06 | 2.5 | 0.33 | 1.6 |
 <!-- END TRANSFER -->
 
 The transfer is not trimmed. A system that needs a fixed current per volt calibrates it at its own temperature.

@@ -38,6 +38,9 @@ One note per design failure met while building the channel, with its cause and f
 - **Replica loops railed with IBIAS 5% high at ss (R31).** The fixed sinks took 96% (nMOS) and 66% (pMOS) of the strings' current. They were halved, and each controlled device was then resized so its gate sits near its amplifier's load diode, because the halving had moved it away and raised the loop's offset and the CM error. The controlled parts now keep at least half of their loop's current at every corner with IBIAS ±5%.
 - **pMOS cascode out of saturation at ±1 V at ss (R35).** VCP was too low, so the cascode kept 0.03 V and the output device 0.18 V. A wider XMB4 shares the stack: 0.135 V at ss, against 0.139 V at ±2 mA where it had been 0.19 V.
 - **Step to a rail still passes 3 mA (U3).** The gate clamp acts about 0.6 µs after the step, when D has crossed 1.1 V on 3.2 pF with a few µA of surplus, and the op-amps have taken the gates past 3 mA long before. A smaller node (0.8 pF) was faster but rang at 2.5 MHz, and a weaker detector on it gave back the time. The three attempts are in doc/attempts/. The limiter inside the op-amp loops is not built.
+- **Replica loops at 49.7° at ss after the bias changes.** The wider controlled devices raised the replica loops' crossovers to 2.2 MHz (nMOS) and 4 to 7 MHz (pMOS), near the output gates' poles, so the locked CMFB row read 50.07° at ss and 49.7° with IBIAS 5% low, and the pMOS loop 42° at fs. Both loop capacitors were doubled, to 7 pF each: 57.6° at ss and at least 55.3° at every corner with IBIAS ±5% (cmfb_loop, extracted core).
+- **Headroom at ±1 V lost again at ss.** The wider VCP diode was sized while the old clamp still held ss near 2.1 mA at ±1 V. With the knee moved to 2.5 mA the same input drives 2.48 mA, and the stacks keep 0.092 V (CI run). It stays pending.
+- **The step bench gives no figure.** With the loop capacitors doubled, the current after a step of VIN to VSS still moves by more than 0.5% over the last 0.5 µs of the record at every corner, so the bench refuses to read a peak. Before that change the peak was 4.41 mA at fs (overload_step, extracted core).
 - **Operating points still fall back to gmin stepping (R45).** Taking XS4 and XS5 out lets an op-amp alone converge by Newton, but in the channel removing all five power-down switches of both op-amps changes nothing. Newton fails even a few mV from the solution. A start with all 274 nets at their solution converges in 6 iterations, but 12 nets rounded to 10 mV, or 23 loop nets scaled to each corner, fall back again, and none of itl1, gminfactor, rshunt, source stepping or the hs and spice3 modes helps. The cause is not found, so linearity and core still ramp.
 
 ## Bench failures met
