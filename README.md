@@ -12,7 +12,7 @@ alder-stim is one charge-balanced biphasic current channel for an implantable ne
 
 ## Results
 
-Figures from the CI run of .ci/run on a clean clone of commit e6d85ba (RUNTIME of wall time on 8 cores): `signoff run` of signoff/stim.toml ends in SIGNOFF OPEN with only rows on signoff/pending failing, and of signoff/stim_core.toml in SIGNOFF PASS, so the channel is not signed off. Each row's worst figure is over the five corners (tt, ss, ff, sf, fs), its mismatch samples and its bias and latch conditions, with where it fell. stim_core (the transconductor and CMFB) is simulated from the netlist extracted from its layout in every row of the channel; stim_opamp, stim_bias, stim_short and stim_trim_dac are schematics with estimated wire loads, and the leaf rows simulate their leaf alone. The table is written by tools/datasheet.py from that run; the datasheet (doc/datasheet.md) gives every row at each corner.
+Figures from the CI run of .ci/run on a clean clone of commit e6d85ba (33 min 36 s of wall time on 8 cores): `signoff run` of signoff/stim.toml ends in SIGNOFF OPEN with only rows on signoff/pending failing, and of signoff/stim_core.toml in SIGNOFF PASS, so the channel is not signed off. Each row's worst figure is over the five corners (tt, ss, ff, sf, fs), its mismatch samples and its bias and latch conditions, with where it fell. stim_core (the transconductor and CMFB) is simulated from the netlist extracted from its layout in every row of the channel; stim_opamp, stim_bias, stim_short and stim_trim_dac are schematics with estimated wire loads, and the leaf rows simulate their leaf alone. The table is written by tools/datasheet.py from that run; the datasheet (doc/datasheet.md) gives every row at each corner.
 
 <!-- GENERATED RESULTS: tools/datasheet.py writes this table from a whole signoff run -->
 | Row | Limit | Worst | Where | Simulated | Status |
@@ -78,13 +78,36 @@ The transfer is 2.46 mA/V at tt and falls with temperature as the output pair's 
 
 ## Cost of the CI run
 
-The CI run of commit e6d85ba took RUNTIME of wall time on 8 cores, against 26 min 33 s for commit 48210df before the clamp, the bias copies and the replica loops were changed. `make test` first builds the netlists, the layout and the sequencer (about 1 min), runs the own tests (160 Python tests in 2 s, the sequencer bench and the model's Icarus test) and the channel tests (140 s, of which about 80 s copy the project into a folder whose path has capitals and run wake there), then runs both configurations side by side: the channel's (stim.toml) took SPEC s for its rows and FAULTS s for its four faults, and the drawn core's (stim_core.toml) about 2 min for DRC, LVS, extraction, its row and its fault, inside the channel's run.
+The CI run of commit e6d85ba took 33 min 36 s of wall time on 8 cores, against 26 min 33 s for commit 48210df before the clamp, the bias copies and the replica loops were changed. `make test` first builds the netlists, the layout and the sequencer (about 1 min), runs the own tests (160 Python tests in 2 s, the sequencer bench and the model's Icarus test) and the channel tests (140 s, of which about 80 s copy the project into a folder whose path has capitals and run wake there), then runs both configurations side by side: the channel's (stim.toml) took 1768 s for its rows and 110 s for its four faults, and the drawn core's (stim_core.toml) about 2 min for DRC, LVS, extraction, its row and its fault, inside the channel's run.
 
-Each row below sums the wall time of every run of that bench in the channel's configuration, from the times of the files in its run folder, for the two runs. The runs share the 8 cores, so each is slower than it would be alone. The sum grew from 192 to 261 minutes of runs. The new clamp adds eight high-impedance nodes and the core grew by its devices, so every bench of the channel is slower, most of all the operating points (every one of which still falls back to gmin stepping) and the wake runs over mismatch.
+Each row below sums the wall time of every run of that bench in the channel's configuration, from the times of the files in its run folder, for the two runs. The runs share the 8 cores, so each is slower than it would be alone. The sum grew from 192 to 229 minutes of runs. The new clamp adds eight high-impedance nodes and the core grew by its devices, so every bench of the channel is slower, most of all the operating points (every one of which still falls back to gmin stepping) and the wake runs over mismatch.
 
 | Bench | Runs | Seconds, 48210df | Seconds, e6d85ba | Share, e6d85ba |
 |---|---|---|---|---|
-TABLE
+| wake | 55 | 4,267 | 4,869 | 35% |
+| operating_point | 59 | 1,086 | 1,663 | 12% |
+| pair | 25 | 860 | 1,131 | 8% |
+| trim | 50 | 943 | 1,114 | 8% |
+| cmfb_loop | 9 | 904 | 1,114 | 8% |
+| overload | 55 | 391 | 679 | 5% |
+| biphasic | 5 | 750 | 633 | 5% |
+| drive_loop | 9 | 445 | 587 | 4% |
+| channel | 5 | 671 | 460 | 3% |
+| model | 5 | 344 | 392 | 3% |
+| no_dvdd | 40 | 230 | 328 | 2% |
+| drive_error | 55 | 237 | 307 | 2% |
+| linearity | 5 | 130 | 158 | 1% |
+| trim_dac | 50 | 105 | 102 | 1% |
+| overload_step | 5 | 56 | 80 | 1% |
+| sequencer_flow | 1 | 73 | 75 | 1% |
+| powerdown | 1 | 21 | 18 | 0% |
+| quiescent | 1 | 15 | 15 | 0% |
+| crossing | 2 | 7 | 9 | 0% |
+| short_switch | 5 | 4 | 4 | 0% |
+| opamp | 5 | 4 | 4 | 0% |
+| bias | 5 | 4 | 2 | 0% |
+| sequencer_bench | 1 | 1 | 0 | 0% |
+| all benches | 453 | 11,548 | 13,745 | |
 
 ## Commands
 
