@@ -234,7 +234,7 @@ The plan was reviewed against the requirements before design work, and a second 
    * - R42
      - The clamp's comparison trips early and softly. At ss its node rises from 0.28 V at 1.5 mA to 0.93 V at 2.0 mA, because the copy reaches the reference through a mirror at unequal drain voltages into a sink out of saturation.
      - Serious
-     - Each half meets its net current directly on a high-impedance node against its own reference on a long device, with no mirror in between, and a long detector drives the clamp device. The node sits 4.33 V and 4.27 V (nMOS clamp) at 2.0 and 2.3 mA at ss, where its detector conducts near 3.3 V.
+     - Each half meets its net current directly on a high-impedance node against its own reference on a long device, with no mirror in between, and a long detector drives the clamp device. The node sits at 4.33 V and 4.27 V (nMOS clamp) at 2.0 and 2.3 mA at ss, and its detector conducts near 3.3 V (core bench at ss, schematic, single run).
      - nonlinearity, core_nonlinearity, model_agreement and transfer_knee at every corner; overload and overload_mismatch.
    * - R43
      - The IBIAS copies sit 3.4 to 4.2 V from their diode's voltage and read up to 5.8% (tt) and 8.5% (fs) off the pin.
@@ -264,10 +264,10 @@ The plan was reviewed against the requirements before design work, and a second 
    * - U2
      - The IBIAS copies' error was missing from the clamp threshold's spread.
      - Serious
-     - The clamp's references are long copies of the IBIAS diode, and the copies from stim_bias follow the pin within 0.65%.
+     - The clamp's references are long copies of the IBIAS diode, and the copies from stim_bias follow the pin within 0.65% (bias, CI run of e6d85ba, schematic).
      - bias_copies, and overload at IBIAS 5% high.
    * - U3
      - A gate clamp cannot hold 3 mA on a step of VIN to a rail.
      - Serious
-     - Open. Three gate-clamp attempts (doc/attempts/) read 4.26 to 4.51 mA at fs, and the limiter inside the op-amp loops is not built.
+     - Open. Three gate-clamp attempts (doc/attempts/, single runs at fs, extracted core) read 4.26 to 4.51 mA, and the limiter inside the op-amp loops is not built.
      - Own row overload_step; pending.

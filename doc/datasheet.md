@@ -122,7 +122,7 @@ The output current is set by the output pairs' square-law currents, which subtra
 
 The transfer is not trimmed. A system that needs a fixed current per volt calibrates it at its own temperature.
 
-Each half's clamp compares its net current with its own copy of IBIAS and holds it near 2.5 mA, so the transfer is straight to ±2.2 mA at every corner (the knee row). At fs, where the transfer is highest, ±1 V of input lies at the clamp.
+Each half's clamp compares its net current with its own copy of IBIAS and holds it near 2.5 mA, so the transfer is straight to ±2.2 mA at every corner (knee ratio at least 0.937, CI run of e6d85ba, extracted core). At fs, where the transfer is highest, ±1 V of input lies at the clamp.
 
 ![transfer and its deviation from the best-fit line at each corner](datasheet_transfer.png)
 

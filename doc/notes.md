@@ -30,17 +30,17 @@ One note per design failure met while building the channel, with its cause and f
 - **Headroom could not be read from the extracted core.** Its devices are one per finger under names of their own. The headroom deck copies each device's terminal voltages onto a probe finger outside the channel and reads the probe's Vdsat.
 - **Sequencer outputs unknown until the second clock edge in every co-simulated bench.** RST_N was held low from the operating point and released at 0.2 µs, before the first rising CLK. d_cosim hands the Verilog no edge at time zero, so the asynchronous reset never fired, and no clock edge fell inside it. PD and SHORT read low from the first rising CLK (0.5 µs), when the start-up hold let go, until 1.5 µs, when the SLEEP state set them, so the channel was briefly awake and open before WAKE. The power-down step at 1.5 µs also made ngspice reject a step after Icarus had advanced past it, and 3 of 50 wake runs stopped on "time reversal in Icarus Shim VPI". The benches now pulse RST_N low at 50 ns, and the wake measurement fails when the switch opens before WAKE. Ten samples at ss then ran without the error, the largest glitch 7.86 µA (wake, ss, extracted core).
 - **Model bench ran the model at its defaults.** The parameters went to iverilog as Python reprs of NumPy floats ("np.float64(...)"), which iverilog rejected as a bad override while still exiting 0, so the first run at tt compared the default model (1.04 %). The bench now writes plain numbers and fails on any error that iverilog prints. The same run then gave 0.47 % at tt (model bench, extracted core).
-- **Clamp knee inside ±2 mA at ss (R42).** The 1/120 copy reached its reference through an L = 2 µm pMOS mirror at unequal drain voltages into a sink out of saturation, so the comparison node rose from 0.28 V at 1.5 mA to 0.93 V at 2.0 mA and the clamp conducted from about 1.8 mA. Each half now meets its net current (a cascoded copy of the strong device less a copy of the weak one) directly on a high-impedance node D against its own 2.1 × IBIAS reference on a long device, with no mirror in between. D rests near a rail and swings only past about 2.5 mA, and a long detector then drives the clamp device. The knee ratio at ±2.2 mA is 0.95 at ss, and the core alone reads 0.60% at ss (core and linearity, extracted core).
+- **Clamp knee inside ±2 mA at ss (R42).** The 1/120 copy reached its reference through an L = 2 µm pMOS mirror at unequal drain voltages into a sink out of saturation, so the comparison node rose from 0.28 V at 1.5 mA to 0.93 V at 2.0 mA and the clamp conducted from about 1.8 mA. Each half now meets its net current (a cascoded copy of the strong device less a copy of the weak one) directly on a high-impedance node D against its own 2.1 × IBIAS reference on a long device, with no mirror in between. D rests near a rail and swings only past about 2.5 mA, and a long detector then drives the clamp device. The knee ratio at ±2.2 mA is 0.95 at ss, and the core alone reads 0.60% at ss (core and linearity, single runs at ss, extracted core).
 - **Net short in the first drawing of the clamp.** One branch's body wire ended on the next branch's gate label, which tied GNN to VSS. The second column was moved clear.
 - **Clamp loop rang on the drawn core only.** With L = 4 µm detectors and clamp ratios of 1:4 and 1:8, the extracted core rang at about 2.5 MHz after a step to a rail and the step bench gave no figure. Halving the clamp ratios and doubling the detector length damped it.
 - **Clamp 8% higher in the channel than on the core at fs.** The IBIAS copy into stim_gm read high (R43), so the threshold was set on an exact IBIAS and the copies were then mended.
-- **IBIAS copies 5.8 to 8.5% off the pin (R43).** Most of the error was impact ionisation, not channel-length modulation. A g5v0d10v5 pMOS with several volts across it adds substrate current to its drain, and with an L = 2 µm cascode the copies read 13 to 17% high at ss. A self-cascode gave 3 to 17%, since its bottom device runs in triode. Every copy now has an L = 8 µm cascode fed from a stacked diode, so its drain sits at its diode's voltage: within 0.65% at every corner (bias, schematic).
+- **IBIAS copies 5.8 to 8.5% off the pin (R43).** Most of the error was impact ionisation, not channel-length modulation. A g5v0d10v5 pMOS with several volts across it adds substrate current to its drain, and with an L = 2 µm cascode the copies read 13 to 17% high at ss. A self-cascode gave 3 to 17%, since its bottom device runs in triode. Every copy now has an L = 8 µm cascode fed from a stacked diode, so its drain sits at its diode's voltage: within 0.65% at every corner (bias, CI run of e6d85ba, schematic).
 - **Replica loops railed with IBIAS 5% high at ss (R31).** The fixed sinks took 96% (nMOS) and 66% (pMOS) of the strings' current. They were halved, and each controlled device was then resized so its gate sits near its amplifier's load diode, because the halving had moved it away and raised the loop's offset and the CM error. The controlled parts now keep at least half of their loop's current at every corner with IBIAS ±5%.
-- **pMOS cascode out of saturation at ±1 V at ss (R35).** VCP was too low, so the cascode kept 0.03 V and the output device 0.18 V. A wider XMB4 shares the stack: 0.135 V at ss, against 0.139 V at ±2 mA where it had been 0.19 V.
+- **pMOS cascode out of saturation at ±1 V at ss (R35).** VCP was too low, so the cascode kept 0.03 V and the output device 0.18 V. A wider XMB4 shares the stack: 0.135 V at ss with the old clamp (operating_point, single run, extracted core). With the new clamp it is 0.092 V (next note).
 - **Step to a rail still passes 3 mA (U3).** The gate clamp acts about 0.6 µs after the step, when D has crossed 1.1 V on 3.2 pF with a few µA of surplus, and the op-amps have taken the gates past 3 mA long before. A smaller node (0.8 pF) was faster but rang at 2.5 MHz, and a weaker detector on it gave back the time. The three attempts are in doc/attempts/. The limiter inside the op-amp loops is not built.
-- **Replica loops at 49.7° at ss after the bias changes.** The wider controlled devices raised the replica loops' crossovers to 2.2 MHz (nMOS) and 4 to 7 MHz (pMOS), near the output gates' poles, so the locked CMFB row read 50.07° at ss and 49.7° with IBIAS 5% low, and the pMOS loop 42° at fs. Both loop capacitors were doubled, to 7 pF each: 57.6° at ss and at least 55.3° at every corner with IBIAS ±5% (cmfb_loop, extracted core).
+- **Replica loops at 49.7° at ss after the bias changes.** The wider controlled devices raised the replica loops' crossovers to 2.2 MHz (nMOS) and 4 to 7 MHz (pMOS), near the output gates' poles, so the locked CMFB row read 50.07° at ss and 49.7° with IBIAS 5% low, and the pMOS loop 42° at fs. Both loop capacitors were doubled, to 7 pF each: 57.6° at ss and at least 55.3° at every corner with IBIAS ±5% (cmfb_loop, single runs at each corner, extracted core).
 - **Headroom at ±1 V lost again at ss.** The wider VCP diode was sized while the old clamp still held ss near 2.1 mA at ±1 V. With the knee moved to 2.5 mA the same input drives 2.48 mA, and the stacks keep 0.092 V (CI run). It stays pending.
-- **The step bench gives no figure.** With the loop capacitors doubled, the current after a step of VIN to VSS still moves by more than 0.5% over the last 0.5 µs of the record at every corner, so the bench refuses to read a peak. Before that change the peak was 4.41 mA at fs (overload_step, extracted core).
+- **The step bench gives no figure.** With the loop capacitors doubled, the current after a step of VIN to VSS still moves by more than 0.5% over the last 0.5 µs of the record at every corner, so the bench refuses to read a peak. Before that change the peak was 4.41 mA at fs (overload_step, single run at fs, extracted core).
 - **Operating points still fall back to gmin stepping (R45).** Taking XS4 and XS5 out lets an op-amp alone converge by Newton, but in the channel removing all five power-down switches of both op-amps changes nothing. Newton fails even a few mV from the solution. A start with all 274 nets at their solution converges in 6 iterations, but 12 nets rounded to 10 mV, or 23 loop nets scaled to each corner, fall back again, and none of itl1, gminfactor, rshunt, source stepping or the hs and spice3 modes helps. The cause is not found, so linearity and core still ramp.
 
 ## Bench failures met
