@@ -33,9 +33,9 @@ build/xschem/%.spice: xschem/%.sch
 
 # own tests of the measurements, the sequencer and the channel
 unit-test:
-	$(PYTHON) -m unittest tests.test_measure tests.test_model tests.test_records tests.test_datasheet tests.test_sequencer tests.test_crossing tests.test_trim tests.test_leaves tests.test_bench_decks -v
+	$(PYTHON) -m unittest tests.test_measure tests.test_model tests.test_records tests.test_datasheet tests.test_sequencer tests.test_crossing tests.test_trim tests.test_leaves tests.test_bench_decks tests.test_merge_fingers -v
 
-channel-test: all layout
+channel-test: all layout merged
 	$(PYTHON) -m unittest tests.test_channel -v
 
 # matplotlib is only needed for the plots, so it is installed on first use
@@ -43,7 +43,7 @@ plot-tools:
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
 
 # main job: the channel bench at tt, with a plot of the electrode current
-channel: all layout plot-tools
+channel: all layout merged plot-tools
 	signoff sim signoff/stim.toml channel --corner tt
 	$(PYTHON) tools/plot_channel.py build/signoff/stim.sim.channel/spec/channel/tt/channel.txt doc/channel_tt.png
 
@@ -80,7 +80,7 @@ CROSSINGS := ss,ff_low,ss_rlow,ff_rhigh
 CROSSING_BENCHES := linearity operating_point overload overload_step no_dvdd cmfb_loop drive_loop \
   quiescent powerdown trim wake biphasic channel model pair drive_error short_switch trim_dac opamp bias
 
-crossings: all layout
+crossings: all layout merged
 	@mkdir -p build/crossings
 	@echo $(CROSSING_BENCHES) | tr ' ' '\n' | xargs -P 2 -I BENCH sh -c '\
 	  case BENCH in trim|wake) samples=2;; *) samples=0;; esac; \

@@ -23,7 +23,7 @@ Xdut vdd 0 dvdd ibias vin vmid outp outn pd short trim trim trim trim trim trim 
 Xload outp outn electrode_sweep
 
 * PROBES
-* The extracted core has one device per finger under names of its own, so each
+* The extracted core's devices carry names of their own, so each
 * output and cascode device is copied by a probe of the same size, whose
 * terminals follow the device's own through unity-gain sources. A probe loads
 * nothing in the channel. Its mismatch draw is its own but has the whole

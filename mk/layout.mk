@@ -12,6 +12,18 @@ build/layout/stim_core.mag: layout/stim_core.tcl
 	  || { tail -20 build/layout/magic.log; exit 1; }
 	@grep -q '^<< end >>' $@ || { echo "Magic wrote no stim_core (see build/layout/magic.log)"; exit 1; }
 
+# MERGED EXTRACTION
+# Every finger is its own device in Magic's netlist. The rows simulate it with each
+# group of parallel fingers merged, which signoff matches against the schematic.
+.PHONY: merged
+merged: build/merged/stim_core.spice
+
+build/merged/stim_core.spice: build/layout/stim_core.mag tools/merge_fingers.py
+	@mkdir -p build/merged
+	signoff extract signoff/stim_core.toml stim_core -D core_netlist= --to build/extracted \
+	  --out build/extract_run >build/extracted.log 2>&1 || { tail -20 build/extracted.log; exit 1; }
+	$(PYTHON) tools/merge_fingers.py build/extracted/stim_core.spice $@
+
 # PICTURE
 # KLayout's own viewer draws the GDS with the kit's layer colours off; the
 # layers shown are the wells, diffusion, poly, li and metals 1 to 4.
@@ -49,5 +61,5 @@ build/layout/stim_core.gds: build/layout/stim_core.mag
 doc/stim_core_layout.png: build/layout/stim_core.gds
 	$(PYTHON_EXE) -c "$$LAYOUT_PLOT" $< $@
 
-# the drawn core's configuration needs its layout
-signoff: layout
+# both configurations simulate the merged core
+signoff: layout merged

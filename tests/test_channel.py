@@ -44,7 +44,7 @@ class CapitalPath(unittest.TestCase):
             home = os.path.join(scratch, "home")
             os.mkdir(home)
             env = dict(os.environ, HOME=home)
-            build = subprocess.run(["make", "all", "layout"], cwd=root, env=env, capture_output=True, text=True)
+            build = subprocess.run(["make", "all", "layout", "merged"], cwd=root, env=env, capture_output=True, text=True)
             self.assertEqual(build.returncode, 0, build.stdout + build.stderr)
             result = subprocess.run(["signoff", "sim", "signoff/stim.toml", "wake", "--corner", "tt", "--samples", "0"],
                                     cwd=root, env=env, capture_output=True, text=True)
