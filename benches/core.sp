@@ -12,10 +12,12 @@ Rmid_bottom vmid 0 10k
 * DRIVE
 * VP and VN move about VMID in opposition, each through 100 ohm. The ramp of
 * 10 mV/us stands in for a DC sweep, whose every point falls back to gmin
-* stepping here.
-Vramp ramp 0 PWL(0 -1.3 260u 1.3)
-Bvp vp_src 0 V = v(vmid) + v(ramp)
-Bvn vn_src 0 V = v(vmid) - v(ramp)
+* stepping here. It is checked against operating points at +-0.75 V, inside the
+* clamp's knee, where its lag is a few uA.
+Vramp ramp 0 dc 0 PWL(0 -1.3 260u 1.3)
+Vstep step 0 0
+Bvp vp_src 0 V = v(vmid) + v(ramp) + v(step)
+Bvn vn_src 0 V = v(vmid) - v(ramp) - v(step)
 Rvp vp_src vp 100
 Rvn vn_src vn 100
 
@@ -30,6 +32,17 @@ Xdut vdd 0 vp vn outp outn vmid ibgm ibcm shh shbh pdh pdbh rn rn rp rp cm cm st
 Xload outp outn electrode_sweep
 
 .control
+* RAMP CHECK POINTS
+dc vstep -0.75 0.75 1.5
+if $sim_status
+  echo "Error: the operating points at +-0.75 V failed"
+  quit 1
+end
+let vd = v(vp) - v(vmid)
+let iel = i(v.xload.vmeter)
+wrdata rampcheck.txt vd iel
+
+* TRANSFER
 tran 0.5u 260u 0 0.5u
 if $sim_status
   echo "Error: the sweep did not run to its end"

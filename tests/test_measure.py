@@ -203,10 +203,11 @@ class LinearityTables(unittest.TestCase):
             rows = np.loadtxt(sweep)
             for order in ((0, 2, 1, 3), (0, 1, 3, 2), (1, 0, 2, 3)):
                 swapped = write(rows[:, order], folder, "swapped")
-                status, figures = run(["linearity", swapped])
+                status, figures = run(["linearity", swapped, "--ramp-check", check])
                 self.assertTrue(status == 1 or abs(figures["transfer_ma_per_v"] - 2.5385) > 0.01, order)
             rows = np.loadtxt(one)
-            status, _ = run(["linearity", sweep, "--one-volt", write(rows[:, (0, 2, 1)], folder, "one_swapped")])
+            status, _ = run(["linearity", sweep, "--one-volt", write(rows[:, (0, 2, 1)], folder, "one_swapped"),
+                             "--ramp-check", check])
             self.assertEqual(status, 1)
 
     def test_sweep_lagging_the_operating_points_fails(self):
@@ -225,13 +226,21 @@ class LinearityTables(unittest.TestCase):
             self.assertEqual(run(["linearity", sweep, "--ramp-check", write(rows[:1], folder, "single")])[0], 1)
             self.assertEqual(run(["linearity", sweep, "--ramp-check", os.path.join(folder, "absent.txt")])[0], 1)
 
+    def test_ramp_check_cannot_be_left_out(self):
+        with tempfile.TemporaryDirectory() as folder:
+            sweep, one, check = self.tables(folder)
+            with self.assertRaises(SystemExit), redirect_stderr(io.StringIO()):
+                measure.main(["linearity", sweep, "--one-volt", one])
+
     def test_knee_is_required_only_when_asked(self):
         with tempfile.TemporaryDirectory() as folder:
             vd = np.linspace(-0.85, 0.85, 341)
             current = 2.5e-3 * vd
             sweep = write(zip(vd + 1, vd, current, current), folder, "short")
-            self.assertEqual(run(["linearity", sweep])[0], 0)
-            self.assertEqual(run(["linearity", sweep, "--knee"])[0], 1)
+            points = np.array([-0.75, 0.75])
+            check = write(zip(points, points, 2.5e-3 * points), folder, "check")
+            self.assertEqual(run(["linearity", sweep, "--ramp-check", check])[0], 0)
+            self.assertEqual(run(["linearity", sweep, "--knee", "--ramp-check", check])[0], 1)
 
 
 class PhaseMargin(unittest.TestCase):
@@ -496,19 +505,25 @@ class Search(unittest.TestCase):
 
 
 class Tables(unittest.TestCase):
+    def check(self, folder):
+        points = np.array([-0.75, 0.75])
+        return write(zip(points, points, 2.5e-3 * points), folder, "check")
+
     def test_missing_file_fails(self):
-        status, _ = run(["linearity", "/nonexistent/table.txt"])
+        with tempfile.TemporaryDirectory() as folder:
+            status, _ = run(["linearity", "/nonexistent/table.txt", "--ramp-check", self.check(folder)])
         self.assertEqual(status, 1)
 
     def test_garbled_file_fails(self):
         with tempfile.TemporaryDirectory() as folder:
+            check = self.check(folder)
             path = os.path.join(folder, "bad.txt")
             with open(path, "w") as handle:
                 handle.write("0 1\n1 nan\n2 x\n")
-            self.assertEqual(run(["linearity", path])[0], 1)
+            self.assertEqual(run(["linearity", path, "--ramp-check", check])[0], 1)
             with open(path, "w") as handle:
                 handle.write("0 1 0\n1 2 1\n")
-            self.assertEqual(run(["linearity", path])[0], 1)
+            self.assertEqual(run(["linearity", path, "--ramp-check", check])[0], 1)
 
     def test_both_layouts(self):
         with tempfile.TemporaryDirectory() as folder:

@@ -320,7 +320,8 @@ def main(argv=None):
     p = sub.add_parser("linearity", help="table: time, VIN - VMID, electrode current, lead-to-lead voltage")
     p.add_argument("table")
     p.add_argument("--one-volt", help="table: step, VIN - VMID, electrode current at -1 V and +1 V")
-    p.add_argument("--ramp-check", help="table: step, VIN - VMID, electrode current at two operating points inside +-2.2 mA")
+    p.add_argument("--ramp-check", required=True,
+                   help="table: step, VIN - VMID, electrode current at two operating points inside +-2.2 mA")
     p.add_argument("--knee", action="store_true", help="also the incremental transfer at +-2.2 mA")
     p = sub.add_parser("phase-margin", help="tables: frequency, real and imaginary loop gain")
     p.add_argument("tables", nargs="+")
@@ -342,10 +343,9 @@ def main(argv=None):
                 _, vd, at_one = read_table(args.one_volt, 2)
                 lesser = one_volt(vd, at_one)
                 lines += [f"one_volt_ma = {lesser * 1e3:.6g}"]
-            if args.ramp_check:
-                _, vd, at_check = read_table(args.ramp_check, 2)
-                lag = lag_at(vin, current, vd, at_check)
-                lines += [f"# sweep against operating points at {np.min(vd):.3g} V and {np.max(vd):.3g} V: "
+            _, vd, at_check = read_table(args.ramp_check, 2)
+            lag = lag_at(vin, current, vd, at_check)
+            lines += [f"# sweep against operating points at {np.min(vd):.3g} V and {np.max(vd):.3g} V: "
                           f"{lag[np.argmin(vd)] * 1e6:.3g} uA, {lag[np.argmax(vd)] * 1e6:.3g} uA"]
             print("\n".join(lines))
         elif args.figure == "phase-margin":
