@@ -52,7 +52,7 @@ The planted fault (tests/cases/fault_layout_dummy_gate.patch) puts the first dev
 
 Magic extracts every finger as its own device, so the first drawing put 640 MOS into every channel bench, each with three body nodes of the kit's model. `make merged` extracts the core through signoff and tools/merge_fingers.py writes it again with each group of parallel fingers (same model, finger width, length, gate, body and pair of diffusion nets) as one kit device whose m and mult are the finger count. Each finger keeps its own width in the model, so the narrow-width terms of the corner's Vt shift are those of Magic's netlist, and the group draws one mismatch sample with the spread of its whole area. Junction areas and perimeters are summed, and the resistors and the wiring capacitance are kept as they are. Both configurations name this netlist as the extracted core, and signoff matches it against the schematic and against Magic's capacitance.
 
-The 640 MOS become 104. On the wake bench's trim search at tt, one operating point of the channel gave the same node voltages within 10 pV, and the deck ran in 1.4 s against 5.8 s. The wake bench at tt (no samples) gives the same figures (15.613 µs, 5.4222 µA) in 29 s against 104 s, and the core row reads 0.74995% at ff against 0.75% (signoff run of stim_core.toml, merged netlist). Mismatch figures move, because a group now draws once where each finger drew alone.
+The 640 MOS become 104. On the wake bench's trim search at tt, one operating point of the channel gave the same node voltages within 10 pV, and the deck ran in 1.4 s against 5.8 s. The wake bench at tt gives the same figures (15.613 µs, 5.4222 µA), its nominal run taking 29 s on two cores against 104 s beside its ten samples on eight, and the core row reads 0.74995% at ff against 0.75% (signoff run of stim_core.toml, merged netlist). Mismatch figures move, because a group now draws once where each finger drew alone.
 
 ## Failures met
 
