@@ -483,7 +483,7 @@ lappend rows [list \
     [nmos XMTP TP IBGM VSS VSS 8 8] \
     [nmos XMSF VBN IBGM VSS VSS 32 8 2] \
     [nmos XMSN VBN RNI VSS VSS 10 1] \
-    [nmos XMB6 VCN VCN VSS VSS 1.65 6] \
+    [nmos XMB6 VCN VCN VSS VSS 1.7 6] \
     [nmos XMLN1 ODN ODN VSS VSS 2 2] \
     [nmos XMLN2 RNO ODN VSS VSS 2 2] \
     [list [make_pocket PTUB [list [nmos XMAP1 ODP GPR TP TP 10 2] [nmos XMAP2 RPO REFP TP TP 10 2]]] wire_pocket VDD] \
@@ -560,13 +560,13 @@ lappend rows [list \
     [pmos XMB2 PBG PBG VDD VDD 40 8] \
     [pmos XMB5 VCN PBG VDD VDD 40 8] \
     [pmos XMB7 R7 PBG VDD VDD 81.6 8 2] \
-    [pmos XMB7C REFN VCP R7 VDD 20 1] \
+    [pmos XMB7C REFN VCP R7 VDD 11 1] \
     [pmos XMTN TN PBG VDD VDD 12 8] \
     [pmos XMSFR VBPR PBG VDD VDD 60 8 2] \
     [pmos XMSFM CMC PBG VDD VDD 60 8 2] \
     [pmos XMSPR VBPR RPI VDD VDD 30 1 2] \
     [pmos XMSPM CMC RPO VDD VDD 30 1 2] \
-    [pmos XMB4 VCP VCP VDD VDD 1.4 2] \
+    [pmos XMB4 VCP VCP VDD VDD 1.2 2] \
     [pmos XMLP1 ODP ODP VDD VDD 5 2] \
     [pmos XMLP2 RPO ODP VDD VDD 5 2] \
     [pmos XMAN1 ODN GNR TN TN 10 2] \
