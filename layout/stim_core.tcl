@@ -483,7 +483,7 @@ lappend rows [list \
     [nmos XMTP TP IBGM VSS VSS 8 8] \
     [nmos XMSF VBN IBGM VSS VSS 32 8 2] \
     [nmos XMSN VBN RNI VSS VSS 10 1] \
-    [nmos XMB6 VCN VCN VSS VSS 1.7 6] \
+    [nmos XMB6 VCN VCN VSS VSS 1.65 6] \
     [nmos XMLN1 ODN ODN VSS VSS 2 2] \
     [nmos XMLN2 RNO ODN VSS VSS 2 2] \
     [list [make_pocket PTUB [list [nmos XMAP1 ODP GPR TP TP 10 2] [nmos XMAP2 RPO REFP TP TP 10 2]]] wire_pocket VDD] \
