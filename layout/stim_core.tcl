@@ -560,13 +560,13 @@ lappend rows [list \
     [pmos XMB2 PBG PBG VDD VDD 40 8] \
     [pmos XMB5 VCN PBG VDD VDD 40 8] \
     [pmos XMB7 R7 PBG VDD VDD 81.6 8 2] \
-    [pmos XMB7C REFN VCP R7 VDD 20 1] \
+    [pmos XMB7C REFN VCP R7 VDD 11 1] \
     [pmos XMTN TN PBG VDD VDD 12 8] \
     [pmos XMSFR VBPR PBG VDD VDD 60 8 2] \
     [pmos XMSFM CMC PBG VDD VDD 60 8 2] \
     [pmos XMSPR VBPR RPI VDD VDD 30 1 2] \
     [pmos XMSPM CMC RPO VDD VDD 30 1 2] \
-    [pmos XMB4 VCP VCP VDD VDD 1.4 2] \
+    [pmos XMB4 VCP VCP VDD VDD 1.2 2] \
     [pmos XMLP1 ODP ODP VDD VDD 5 2] \
     [pmos XMLP2 RPO ODP VDD VDD 5 2] \
     [pmos XMAN1 ODN GNR TN TN 10 2] \
