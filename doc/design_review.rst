@@ -199,8 +199,8 @@ The plan was reviewed against the requirements before design work, and a second 
    * - R35
      - At ±1 V of input the pMOS cascode leaves saturation at ss, while the datasheet gives ±1 V as the linear range.
      - Serious
-     - A wider VCP diode (XMB4) shares the pMOS stack between the output device and its cascode. The datasheet gives the input for ±2 mA at each corner.
-     - Own row headroom_range at every corner; pending at ss (0.092 V), since with the clamp near 2.5 mA the input of ±1 V now drives 2.48 mA there.
+     - The VCP diode (XMB4, now 1.2 µm) shares the pMOS stack between the output device and its cascode, and XMB7C holds the nMOS reference's drain where the CM error needs it. The datasheet gives the input for ±2 mA at each corner.
+     - Own row headroom_range at every corner. With the clamp near 2.5 mA, ±1 V drives 2.48 mA at ss, where the row reads 0.106 V (operating_point, extracted core).
    * - R36
      - Net charge over mismatch reaches 0.58% at sf, with an 11 µA phase asymmetry.
      - Minor
