@@ -41,14 +41,14 @@ One note per design failure met while building the channel, with its cause and f
 - **Replica loops at 49.7° at ss after the bias changes.** The wider controlled devices raised the replica loops' crossovers to 2.2 MHz (nMOS) and 4 to 7 MHz (pMOS), near the output gates' poles, so the locked CMFB row read 50.07° at ss and 49.7° with IBIAS 5% low, and the pMOS loop 42° at fs. Both loop capacitors were doubled, to 7 pF each: 57.6° at ss and at least 55.3° at every corner with IBIAS ±5% (cmfb_loop, single runs at each corner, extracted core).
 - **Headroom at ±1 V lost again at ss.** The wider VCP diode was sized while the old clamp still held ss near 2.1 mA at ±1 V. With the knee moved to 2.5 mA the same input drives 2.48 mA, and MPP kept 0.092 V while its cascode MPCP kept 0.244 V (CI run, then operating_point at ss). XMB4 at 1.2 µm moves VCP about 70 mV further from VDD, so MPP and MPCP keep 0.14 and 0.18 V. That also lowered MB7's drain through XMB7C, and the 20 µA nMOS reference moved the CM error at sf from 18.0 to 20.05 mV, so XMB7C was narrowed to 11 µm to hold the drain where it was. The nMOS stack on OUTN is then the worst at 0.106 V, because the pMOS half's clamp starts to conduct at 2.48 mA and pulls the output common mode 80 to 90 mV low. A lower VCN would give it more room but took the stretch linearity at ff to 0.756%, so VCN is unchanged (operating_point at every corner, linearity at ss and ff, single runs, extracted core).
 - **The step bench gives no figure.** With the loop capacitors doubled, the current after a step of VIN to VSS still moves by more than 0.5% over the last 0.5 µs of the record at every corner, so the bench refuses to read a peak. Before that change the peak was 4.41 mA at fs (overload_step, single run at fs, extracted core).
-- **Operating points still fall back to gmin stepping (R45).** Taking XS4 and XS5 out lets an op-amp alone converge by Newton, but in the channel removing all five power-down switches of both op-amps changes nothing. Newton fails even a few mV from the solution. A start with all 274 nets at their solution converges in 6 iterations, but 12 nets rounded to 10 mV, or 23 loop nets scaled to each corner, fall back again, and none of itl1, gminfactor, rshunt, source stepping or the hs and spice3 modes helps. The cause is not found, so linearity and core still ramp.
+- **Operating points still fall back to gmin stepping (R45).** Newton was traced net by net, with a probe model printing every net at every iteration (single op of the opamp bench and of the wake bench's trim deck, tt). The bias tree and the PD level shifter settle within 11 iterations. The loops never do: the drive op-amps, the core with its CMFB and the trim DAC. Once a differential pair is fully switched the Jacobian loses its loop, and the starved nodes (tails, mirror diodes, first-stage outputs, cascode midpoints) step by tens to thousands of volts. A lone stim_opamp follower does the same with level-1 models, so no device of ours is at fault, and the earlier finding that XS4 and XS5 are the cause was wrong (taking a device out only powered a block down or starved it). Newton converges from any consistent start near the answer. A table of every net at tt, each a line in VDD, converged at every corner and over mismatch on the opamp and operating_point benches with figures within 7 ppm once reltol was 1e-6, but some trim codes still fell back, and the table names the extracted core's nets, which move with every change of the layout. It was not adopted. With the core's fingers merged, one operating point of the channel costs 0.6 to 0.8 s of analysis (about 1000 iterations of gmin stepping) against 0.07 to 0.2 s from the table.
 
 ## Bench failures met
 
 These were faults of the benches, not of the circuit, found when every row was made to measure what it states.
 
 - **Benches stated at 2 mA reached 1.91 mA at ss.** They scaled VIN by a temperature law of the transfer fitted at 27 C, and the corners move Vt as well. Every such bench now finds its input on the channel at its own corner and sample by a secant search on operating points (benches/full_scale.py, and the same search inside the operating-point and loop decks). On a sweep to exactly ±2 mA the nonlinearity at ss reads 0.946% where the old sweep gave 0.41% (linearity, ss, extracted core).
-- **A DC sweep point costs about 2 s.** Every operating point of the channel, and every point of a DC sweep even from its neighbour, falls back to gmin stepping. An op-amp alone sweeps normally once its power-down switches XS4 and XS5, which are off while awake, are taken out, so they are where Newton fails. A 450-point sweep would take 1000 s a corner, so linearity and core ramp VIN at 10 mV/µs instead (5 mV a point) and check the ramp against operating points at ±1 V, within 10 µA. The ramp costs 10 s a corner against 93 s for the old 41-point sweep.
+- **A DC sweep point costs about 2 s.** Every operating point of the channel falls back to gmin stepping (R45, above), and every point of a DC sweep starts cold, not only the first: signoff runs ngspice in its HSPICE compatibility mode (ngbehavior=hsa), where a level-1 follower also falls back at each of five points while the default mode falls back only at the first. A 450-point sweep would take 1000 s a corner, so linearity and core ramp VIN at 10 mV/µs instead (5 mV a point) and check the ramp against operating points inside the knee, within 10 µA. The ramp costs 10 s a corner against 93 s for the old 41-point sweep.
 - **A pair driven at its own input for each phase hid the channel's asymmetry.** Finding the input for +2 mA and for −2 mA separately makes both phases exactly 2 mA at DC, which cancels the very difference that net charge judges. Over four mismatch samples at sf the worst was 0.13% with separate inputs and 0.56% with one (pair bench, extracted core). Both phases of every pair are now driven at one input, the larger of the two.
 - **The bench's IBIAS was 10.3 to 10.5 µA.** The plain pMOS mirror of the fixture copied 10 µA with its output 3 to 4 V below its diode. It is now cascoded and gives 10.000 µA (bias, five corners, schematic), so the rows at IBIAS ±5% are at ±5%.
 - **KLU found another operating point.** With `.option klu` the loop bench at ss failed dynamic gmin stepping, converged by true gmin stepping to a state with the nMOS replica loop railed, and read no margin; the default solver gives 60.8°. Every run keeps ngspice's default solver.
