@@ -249,8 +249,8 @@ The plan was reviewed against the requirements before design work, and a second 
    * - R45
      - Every operating point falls back to gmin stepping, about 2 s each.
      - Minor
-     - Open. The op-amps' power-down switches are not the cause in the channel, and no start or option that was tried removes the fallback (doc/notes.md).
-     - Not covered. linearity and core still ramp VIN and check the ramp against operating points inside ±2.2 mA.
+     - Open. Newton loses the drive, core and trim loops from a cold start once a pair is fully switched, as a lone op-amp follower does with level-1 models. A start table at tt converges at every corner but names the extracted core's nets, and under signoff's HSPICE compatibility mode every DC sweep point starts cold (doc/notes.md). With the core's fingers merged a point costs 0.6 to 0.8 s of analysis.
+     - Not covered. linearity and core still ramp VIN and check the ramp against operating points at ±0.75 V, inside ±2.2 mA.
    * - R46
      - The drive's error over mismatch is set by the op-amps' offset, twice over on VN (8.4 mV against 2 mV).
      - Serious
