@@ -30,11 +30,11 @@ set worst = 0
 foreach rail 1 0
   alter vrail dc = $rail
   set before = $curplot
-  tran 5n 6.5u 0 20n
+  tran 5n 9u 0 20n
   strcmp fresh $curplot $before
   set ran = 0
   if length(time) > 0
-    if time[length(time) - 1] > 6.499u
+    if time[length(time) - 1] > 8.999u
       set ran = $fresh
     end
   end
@@ -43,9 +43,9 @@ foreach rail 1 0
     quit 1
   end
   let current = abs(i(v.xload.vmeter))
-  meas tran peak max current from=4u to=6.5u
-  meas tran tail_high max current from=6u to=6.5u
-  meas tran tail_low min current from=6u to=6.5u
+  meas tran peak max current from=4u to=9u
+  meas tran tail_high max current from=8.5u to=9u
+  meas tran tail_low min current from=8.5u to=9u
   set ran = 0
   if length(peak) > 0
     if length(tail_high) > 0
@@ -62,7 +62,8 @@ foreach rail 1 0
   let tail_ma = 1e3 * tail_high
   echo "# rail $rail: peak $&peak_ma mA, up to $&tail_ma mA over the last 0.5 us"
   * The run must hold the peak, so the current has to be settled within 0.5%
-  * over its last half microsecond.
+  * over its last half microsecond. The gate clamp and the replica loops take
+  * about 3 us after a step to VSS, so the record runs 5 us past the step.
   if tail_high - tail_low > 0.005 * tail_low
     echo "Error: the step to rail $rail had not settled by the end of the run"
     quit 1
