@@ -20,4 +20,4 @@ Figure: 4.38 mA at fs (4.08 mA to VSS) and 3.56 mA at ss (3.48 mA to VSS), again
 
 What the limiter gains on the step it gains from a comparison node that sits close to its injector and acts early, and that is what bends the transfer at 85 C. Once the transfer is straight, the limiter acts too late to matter on the step. The row stays out of reach with this structure.
 
-The limiter was not kept. Sized as above it gained 0.04 mA on the step, and it cost 139 µA of quiescent current at tt, about 20° of A1's margin (drive_stability 52.6° at ff against 74.8°, opamp_follower_margin 51.3° at ff) and 0.1 mA of overload_mismatch at fs (2.695 mA). The channel keeps the gate clamp of attempt 3's design alone, and stim_limit, RL and the cell entries of attempts 4 to 7 are not in the project.
+The limiter was not kept. Sized as above it gained 0.04 mA on the step, and it cost 139 µA of quiescent current at tt, about 20° of A1's margin (drive_stability 52.6° at ff against 74.8°, opamp_follower_margin 51.3° at ff) and 0.1 mA of overload_mismatch at fs (2.695 mA). The channel keeps its gate clamp in stim_gm alone, and stim_limit, RL and the cell entries of attempts 4 to 7 are not in the project.
