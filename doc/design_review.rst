@@ -269,5 +269,5 @@ The plan was reviewed against the requirements before design work, and a second 
    * - U3
      - A gate clamp cannot hold 3 mA on a step of VIN to a rail.
      - Serious
-     - Open. Three gate-clamp attempts (doc/attempts/, single runs at fs, extracted core) read 4.26 to 4.51 mA, and the limiter inside the op-amp loops is not built.
+     - Open. Three gate-clamp attempts read 4.26 to 4.51 mA, and a replica limiter inside the op-amp loops (four attempts) read 3.51 mA at fs only while it oscillated at ss or bent the transfer at ff, and 4.38 mA once the transfer was straight, so it was left out (doc/attempts/, single runs at fs and ss, extracted core). A1 cannot be held by its feedback with its input at VDD.
      - Own row overload_step; pending.

@@ -40,7 +40,8 @@ One note per design failure met while building the channel, with its cause and f
 - **Step to a rail still passes 3 mA (U3).** The gate clamp acts about 0.6 µs after the step, when D has crossed 1.1 V on 3.2 pF with a few µA of surplus, and the op-amps have taken the gates past 3 mA long before. A smaller node (0.8 pF) was faster but rang at 2.5 MHz, and a weaker detector on it gave back the time. The three attempts are in doc/attempts/. The limiter inside the op-amp loops is not built.
 - **Replica loops at 49.7° at ss after the bias changes.** The wider controlled devices raised the replica loops' crossovers to 2.2 MHz (nMOS) and 4 to 7 MHz (pMOS), near the output gates' poles, so the locked CMFB row read 50.07° at ss and 49.7° with IBIAS 5% low, and the pMOS loop 42° at fs. Both loop capacitors were doubled, to 7 pF each: 57.6° at ss and at least 55.3° at every corner with IBIAS ±5% (cmfb_loop, single runs at each corner, extracted core).
 - **Headroom at ±1 V lost again at ss.** The wider VCP diode was sized while the old clamp still held ss near 2.1 mA at ±1 V. With the knee moved to 2.5 mA the same input drives 2.48 mA, and MPP kept 0.092 V while its cascode MPCP kept 0.244 V (CI run, then operating_point at ss). XMB4 at 1.2 µm moves VCP about 70 mV further from VDD, so MPP and MPCP keep 0.14 and 0.18 V. That also lowered MB7's drain through XMB7C, and the 20 µA nMOS reference moved the CM error at sf from 18.0 to 20.05 mV, so XMB7C was narrowed to 11 µm to hold the drain where it was. The nMOS stack on OUTN is then the worst at 0.106 V, because the pMOS half's clamp starts to conduct at 2.48 mA and pulls the output common mode 80 to 90 mV low. A lower VCN would give it more room but took the stretch linearity at ff to 0.756%, so VCN is unchanged (operating_point at every corner, linearity at ss and ff, single runs, extracted core).
-- **The step bench gives no figure.** With the loop capacitors doubled, the current after a step of VIN to VSS still moves by more than 0.5% over the last 0.5 µs of the record at every corner, so the bench refuses to read a peak. Before that change the peak was 4.41 mA at fs (overload_step, single run at fs, extracted core).
+- **The step bench gave no figure.** With the loop capacitors doubled, the current after a step of VIN to VSS still moved by more than 0.5% over the last 0.5 µs of a record that ended 2.5 µs after the step, so the bench refused to read a peak. The record now runs 5 µs past the step with the same settle check, and reads 4.42 mA at fs (overload_step, single run at fs, extracted core).
+- **The drive limiter cannot hold the step without bending the transfer (U3).** A 1/240 replica of each half of stim_gm, driven from VP and VN, with pre-biased comparison nodes injecting into A1's inverting input behind a 50 kΩ feedback resistor and into A2's summing node, was built and tried in four sizings (doc/attempts/, 4 to 7). Its loop closes through the op-amps, so its comparison nodes oscillate when small (50 fF at ss, 0.3 pF at fs), and a node held close to its injector, which is what makes it act early, bends the transfer at 85 C (0.964% and knee 0.897 at ff). On the step to VDD A1 cannot be held at all, because its inverting input would have to reach VDD. Sized to keep the transfer straight it read 4.38 mA at fs against 4.42 mA without it, for 139 µA of quiescent current and about 20° of A1's margin, so it was left out. A limiter that does not close its loop through A1 at the top of A1's input range, or one that acts on the op-amps' own slewing, is still open.
 - **Operating points still fall back to gmin stepping (R45).** Newton was traced net by net, with a probe model printing every net at every iteration (single op of the opamp bench and of the wake bench's trim deck, tt). The bias tree and the PD level shifter settle within 11 iterations. The loops never do: the drive op-amps, the core with its CMFB and the trim DAC. Once a differential pair is fully switched the Jacobian loses its loop, and the starved nodes (tails, mirror diodes, first-stage outputs, cascode midpoints) step by tens to thousands of volts. A lone stim_opamp follower does the same with level-1 models, so no device of ours is at fault, and the earlier finding that XS4 and XS5 are the cause was wrong (taking a device out only powered a block down or starved it). Newton converges from any consistent start near the answer. A table of every net at tt, each a line in VDD, converged at every corner and over mismatch on the opamp and operating_point benches with figures within 7 ppm once reltol was 1e-6, but some trim codes still fell back, and the table names the extracted core's nets, which move with every change of the layout. It was not adopted. With the core's fingers merged, one operating point of the channel costs 0.6 to 0.8 s of analysis (about 1000 iterations of gmin stepping) against 0.07 to 0.2 s from the table.
 
 ## Bench failures met
