@@ -200,12 +200,12 @@ The plan was reviewed against the requirements before design work, and a second 
      - At ±1 V of input the pMOS cascode leaves saturation at ss, while the datasheet gives ±1 V as the linear range.
      - Serious
      - The VCP diode (XMB4, now 1.2 µm) shares the pMOS stack between the output device and its cascode, and XMB7C holds the nMOS reference's drain where the CM error needs it. The datasheet gives the input for ±2 mA at each corner.
-     - Own row headroom_range at every corner. With the clamp near 2.5 mA, ±1 V drives 2.48 mA at ss, where the row reads 0.106 V (operating_point, extracted core).
+     - Own row headroom_range at every corner. With the clamp near 2.5 mA, ±1 V drives 2.48 mA at ss, where the row reads 0.106 V (CI run of 945f6a7, extracted core).
    * - R36
      - Net charge over mismatch reaches 0.58% at sf, with an 11 µA phase asymmetry.
      - Minor
      - The phases sat on the clamp's knee at ss, which R42 removed. The mismatch row runs on a pair with PD and SHORT from sources, which costs a third of the sequencer's bench.
-     - Own row net_charge_mismatch (5 samples at every corner) beside net_charge. With the clamp's knee out of the range it is met, at 0.99% at worst (ff, sample 3), which leaves little margin.
+     - Own row net_charge_mismatch (5 samples at every corner) beside net_charge. With the clamp's knee out of the range it is met, at 0.743% at worst (fs, sample 3, CI run of 945f6a7; 0.99% at ff in the run of e6d85ba, before the core's fingers were merged and the samples drew other values).
    * - R37
      - Nodes float in power-down, and several sizing notes beside devices disagree with simulation.
      - Minor
@@ -264,10 +264,10 @@ The plan was reviewed against the requirements before design work, and a second 
    * - U2
      - The IBIAS copies' error was missing from the clamp threshold's spread.
      - Serious
-     - The clamp's references are long copies of the IBIAS diode, and the copies from stim_bias follow the pin within 0.65% (bias, CI run of e6d85ba, schematic).
+     - The clamp's references are long copies of the IBIAS diode, and the copies from stim_bias follow the pin within 0.65% (bias, CI run of 945f6a7, schematic).
      - bias_copies, and overload at IBIAS 5% high.
    * - U3
      - A gate clamp cannot hold 3 mA on a step of VIN to a rail.
      - Serious
      - Open. Three gate-clamp attempts read 4.26 to 4.51 mA, and a replica limiter inside the op-amp loops (four attempts) read 3.51 mA at fs only while it oscillated at ss or bent the transfer at ff, and 4.38 mA once the transfer was straight, so it was left out (doc/attempts/, single runs at fs and ss, extracted core). A1 cannot be held by its feedback with its input at VDD.
-     - Own row overload_step; pending.
+     - Own row overload_step: 4.44 mA at fs, every corner over (CI run of 945f6a7); pending.

@@ -52,58 +52,58 @@ The five corners that every figure is taken at are tt (5.0 V, 27 °C), ss (4.5 V
 
 ## Electrical characteristics
 
-Worst figure at each corner from the CI run of .ci/run on a clean clone of commit e6d85ba (`signoff run` of signoff/stim.toml and signoff/stim_core.toml, both SIGNOFF OPEN). Rows with mismatch give the worst of their samples at that corner, and rows at IBIAS ±5% or over the latch starts the worst of those conditions. A dash means the row is judged at other corners only, or gave no figure there (the CM loop with IBIAS 5% high at ss, whose nMOS replica loop is railed). Rows that miss their limit are listed, with their reasons, in signoff/pending, and the channel is not signed off while any of them stands. The last column says what was simulated.
+Worst figure at each corner from the CI run of .ci/run on a clean clone of commit 945f6a7 (`signoff run` of signoff/stim.toml ends in SIGNOFF OPEN, of signoff/stim_core.toml in SIGNOFF PASS). Rows with mismatch give the worst of their samples at that corner, and rows at IBIAS ±5% or over the latch starts the worst of those conditions. A dash means the row is judged at other corners only. Rows that miss their limit are listed, with their reasons, in signoff/pending, and the channel is not signed off while any of them stands. The last column says what was simulated.
 
 <!-- GENERATED ELECTRICAL: tools/datasheet.py writes this table from a whole signoff run -->
 | Row | Limit | Unit | tt | ss | ff | sf | fs | From |
 |---|---|---|---|---|---|---|---|---|
-| Nonlinearity over a ±2 mA differential sweep, from the best-fit line, in % of 2 mA, on the extracted core | ≤ 1.5 | % | 0.6053 | 0.5991 | 0.7459 | 0.7286 | 0.6286 | extracted core, other leaves schematic |
-| Nonlinearity over a ±2 mA differential sweep, stretch goal, on the extracted core | ≤ 0.75 | % | 0.6053 | 0.5991 | 0.7459 | 0.7286 | 0.6286 | extracted core, other leaves schematic |
-| Differential output offset after trim, every corner and mismatch sample | ≤ 5 | uA | 1.174 | 1.12 | 1.017 | 1.235 | 1.257 | extracted core, other leaves schematic |
-| Differential output offset before trim, reported as its spread | reported | uA | 29.03 | 25.65 | 30.69 | 22.75 | 35.18 | extracted core, other leaves schematic |
-| Net charge of a 2 mA, 100 us biphasic pair after trim, in % of one phase's charge | ≤ 1 | % | 0.1155 | 0.125 | 0.1038 | 0.1331 | 0.1084 | extracted core, other leaves schematic |
-| Wake-up from power-down to within 1% of final current | ≤ 20 | us | 15.61 | 15.68 | 15.6 | 15.65 | 15.62 | extracted core, other leaves schematic |
-| Largest electrode current glitch during wake-up and sleep | ≤ 20 | uA | 5.422 | 6.168 | 4.236 | 3.819 | 6.828 | extracted core, other leaves schematic |
-| Power-down supply current | ≤ 2 | uA | – | – | 0.03944 | – | – | extracted core, other leaves schematic |
+| Nonlinearity over a ±2 mA differential sweep, from the best-fit line, in % of 2 mA, on the extracted core | ≤ 1.5 | % | 0.6017 | 0.5922 | 0.7452 | 0.7229 | 0.6267 | extracted core, other leaves schematic |
+| Nonlinearity over a ±2 mA differential sweep, stretch goal, on the extracted core | ≤ 0.75 | % | 0.6017 | 0.5922 | 0.7452 | 0.7229 | 0.6267 | extracted core, other leaves schematic |
+| Differential output offset after trim, every corner and mismatch sample | ≤ 5 | uA | 1.067 | 1.108 | 1.249 | 1.19 | 1.173 | extracted core, other leaves schematic |
+| Differential output offset before trim, reported as its spread | reported | uA | 24.09 | 21.16 | 26.02 | 19.33 | 29.05 | extracted core, other leaves schematic |
+| Net charge of a 2 mA, 100 us biphasic pair after trim, in % of one phase's charge | ≤ 1 | % | 0.1138 | 0.1228 | 0.1021 | 0.1307 | 0.1071 | extracted core, other leaves schematic |
+| Wake-up from power-down to within 1% of final current | ≤ 20 | us | 15.61 | 15.68 | 15.59 | 15.6 | 15.62 | extracted core, other leaves schematic |
+| Largest electrode current glitch during wake-up and sleep | ≤ 20 | uA | 5.419 | 6.159 | 4.234 | 3.813 | 6.824 | extracted core, other leaves schematic |
+| Power-down supply current | ≤ 2 | uA | – | – | 0.03943 | – | – | extracted core, other leaves schematic |
 | Quiescent supply current at zero input | ≤ 4 | mA | 3.346 | – | – | – | – | extracted core, other leaves schematic |
-| CMFB phase margin with the electrode attached | ≥ 50 | deg | – | 57.64 | – | – | – | extracted core, other leaves schematic |
-| Whole channel wakes, delivers a ±2 mA biphasic pair and sleeps: phase amplitude error at typical | ≤ 5 | % | 0.122 | – | – | – | – | extracted core, other leaves schematic |
-| Whole channel wakes, delivers a ±2 mA biphasic pair and sleeps: phase amplitude error | ≤ 15 | % | 0.122 | 0.1637 | 0.1074 | 0.1442 | 0.1144 | extracted core, other leaves schematic |
-| CM loop phase margin at zero and full-scale drive, electrode attached | ≥ 45 | deg | 57.25 | 57.64 | 58.68 | 60.19 | 55.75 | extracted core, other leaves schematic |
-| Phase margin of both op-amp loops at zero and full-scale drive | ≥ 45 | deg | 81.49 | 82.93 | 74.83 | 76.53 | 82.6 | extracted core, other leaves schematic |
-| Real-number model against the transistors, output current at half scale | ≤ 2 | % | 1.63 | 1.516 | 1.717 | 1.673 | 1.623 | model against extracted core |
+| CMFB phase margin with the electrode attached | ≥ 50 | deg | – | 57.62 | – | – | – | extracted core, other leaves schematic |
+| Whole channel wakes, delivers a ±2 mA biphasic pair and sleeps: phase amplitude error at typical | ≤ 5 | % | 0.1195 | – | – | – | – | extracted core, other leaves schematic |
+| Whole channel wakes, delivers a ±2 mA biphasic pair and sleeps: phase amplitude error | ≤ 15 | % | 0.1195 | 0.1641 | 0.1051 | 0.1409 | 0.1124 | extracted core, other leaves schematic |
+| CM loop phase margin at zero and full-scale drive, electrode attached | ≥ 45 | deg | 57.27 | 57.62 | 58.71 | 60.18 | 55.78 | extracted core, other leaves schematic |
+| Phase margin of both op-amp loops at zero and full-scale drive | ≥ 45 | deg | 81.49 | 82.94 | 74.84 | 76.55 | 82.6 | extracted core, other leaves schematic |
+| Real-number model against the transistors, output current at half scale | ≤ 2 | % | 1.631 | 1.515 | 1.722 | 1.674 | 1.624 | model against extracted core |
 | Self-checking sequencer bench failures | ≤ 0 |  | 0 | – | – | – | – | RTL and model in Icarus |
 | Sequencer outputs unknown after reset | ≤ 0 |  | 0 | – | – | – | – | RTL and model in Icarus |
 | Worst setup slack of the routed sequencer, slow and fast corners, 5% derate | ≥ 0 | ns | 797.2 | – | – | – | – | routed layout |
 | Worst hold slack of the routed sequencer, slow and fast corners, 5% derate | ≥ 0 | ns | 0.1581 | – | – | – | – | routed layout |
 | Violations left after detailed routing of the sequencer | ≤ 0 |  | 0 | – | – | – | – | routed layout |
-| Electrode current at VIN - VMID = +-1 V, the lesser of the two | ≥ 2 | mA | 2.377 | 2.481 | 2.148 | 2.093 | 2.5 | extracted core, other leaves schematic |
-| Least Vds - Vdsat over the output and cascode devices at +-2 mA with the opposing source | ≥ 0.1 | V | 0.1612 | 0.1427 | 0.1856 | 0.1512 | 0.1733 | extracted core, other leaves schematic |
-| Electrode current with VIN at VDD or VSS, the larger of the two | ≤ 3 | mA | 2.513 | 2.511 | 2.515 | 2.5 | 2.527 | extracted core, other leaves schematic |
-| Output common mode at zero drive, distance from VMID | ≤ 20 | mV | 9.222 | 10.76 | 3.242 | 18 | 3.732 | extracted core, other leaves schematic |
-| Largest electrode glitch during wake-up, sleep and a zero-drive release, over mismatch | ≤ 20 | uA | 13.75 | 13.22 | 11.18 | 8.843 | 17.26 | extracted core, other leaves schematic |
-| Real-number model against the transistors at the typical corner: half scale of both signs at trim codes of both signs, and the release | ≤ 2 | % | 1.63 | – | – | – | – | model against extracted core |
+| Electrode current at VIN - VMID = +-1 V, the lesser of the two | ≥ 2 | mA | 2.38 | 2.485 | 2.15 | 2.096 | 2.502 | extracted core, other leaves schematic |
+| Least Vds - Vdsat over the output and cascode devices at +-2 mA with the opposing source | ≥ 0.1 | V | 0.2149 | 0.1955 | 0.2437 | 0.2101 | 0.2027 | extracted core, other leaves schematic |
+| Electrode current with VIN at VDD or VSS, the larger of the two | ≤ 3 | mA | 2.514 | 2.513 | 2.516 | 2.502 | 2.528 | extracted core, other leaves schematic |
+| Output common mode at zero drive, distance from VMID | ≤ 20 | mV | 9.25 | 10.81 | 3.172 | 18.04 | 3.77 | extracted core, other leaves schematic |
+| Largest electrode glitch during wake-up, sleep and a zero-drive release, over mismatch | ≤ 20 | uA | 12.89 | 13.75 | 12.46 | 9.271 | 17.95 | extracted core, other leaves schematic |
+| Real-number model against the transistors at the typical corner: half scale of both signs at trim codes of both signs, and the release | ≤ 2 | % | 1.631 | – | – | – | – | model against extracted core |
 | Largest error of VP and VN from ideal over VIN = VMID ± 1 V, nominal devices | ≤ 2 | mV | 0.5403 | 0.4089 | 0.8899 | 0.7653 | 0.4614 | stim_drive schematic alone |
-| Output common mode at zero drive, distance from VMID, at the crossings ss_rlow and ff_rhigh | ≤ 20 | mV | – | 16.5 | 8.041 | – | – | extracted core, other leaves schematic, passives crossed |
+| Output common mode at zero drive, distance from VMID, at the crossings ss_rlow and ff_rhigh | ≤ 20 | mV | – | 16.56 | 8.123 | – | – | extracted core, other leaves schematic, passives crossed |
 | Largest error of VP and VN from ideal over VIN = VMID ± 1 V, over mismatch | ≤ 2 | mV | 7.97 | 7.739 | 8.523 | 8.392 | 7.806 | stim_drive schematic alone |
 | stim_short alone: resistance of the closed switch at VMID | ≤ 50 | Ohm | 22.77 | 26.31 | 22.64 | 30.08 | 19 | stim_short schematic alone |
 | stim_trim_dac alone: largest |DNL| over every code of both signs, from the end-point LSB, over mismatch | ≤ 0.5 | LSB | 0.1032 | 0.1103 | 0.09063 | 0.08997 | 0.1107 | stim_trim_dac schematic alone |
 | stim_opamp as the follower A1 with its real load: phase margin at VIN - VMID = -1, 0 and +1 V, the least | ≥ 45 | deg | 80.27 | 85.25 | 73.51 | 76.07 | 84.62 | stim_opamp schematic alone |
 | stim_bias alone: largest error of the five IBIAS copies, each into its block's input branch, from the pin current | ≤ 5 | % | 0.373 | 0.073 | 0.6459 | 0.215 | 0.543 | stim_bias schematic alone |
-| Output common mode at zero drive, distance from VMID, over mismatch | ≤ 20 | mV | 303.5 | 256.6 | 319 | 254.5 | 345.5 | extracted core, other leaves schematic |
-| Least Vds - Vdsat over the output and cascode devices at +-2 mA, over mismatch | ≥ 0.1 | V | 0.1472 | 0.1298 | 0.1712 | -0.03425 | 0.1588 | extracted core, other leaves schematic |
-| Least Vds - Vdsat over the output and cascode devices at VIN - VMID = +-1 V | ≥ 0.1 | V | 0.119 | 0.09242 | 0.1684 | 0.1386 | 0.1342 | extracted core, other leaves schematic |
-| Output common mode at zero drive with IBIAS 5% low and high | ≤ 20 | mV | – | 11.14 | 3.502 | – | – | extracted core, other leaves schematic |
-| Least Vds - Vdsat at +-2 mA with IBIAS 5% low and high | ≥ 0.1 | V | – | 0.1296 | 0.1704 | – | – | extracted core, other leaves schematic |
-| CM loop phase margin at zero and full-scale drive with IBIAS 5% low and high | ≥ 45 | deg | – | 57.6 | 58.53 | – | – | extracted core, other leaves schematic |
-| CMFB phase margin at ss with IBIAS 5% low and high, electrode attached | ≥ 50 | deg | – | 57.6 | – | – | – | extracted core, other leaves schematic |
-| Phase margin of both op-amp loops at zero and full-scale drive with IBIAS 5% low and high | ≥ 45 | deg | – | 82.7 | 72.85 | – | – | extracted core, other leaves schematic |
-| Electrode current with VIN at VDD or VSS, the larger of the two, over mismatch | ≤ 3 | mA | 2.575 | 2.579 | 2.57 | 2.554 | 2.595 | extracted core, other leaves schematic |
-| Peak electrode current on a step of VIN from VMID to VDD or VSS, real electrode | ≤ 3 | mA | – | – | – | – | – | extracted core, other leaves schematic |
-| Largest electrode current from 10 to 20 us with VDD up and DVDD at 0 V, from each state of the level shifters | ≤ 1 | uA | 77.3 | 77.1 | 77.48 | 77.13 | 77.47 | extracted core, other leaves schematic |
-| Net charge of a trimmed 2 mA, 100 us biphasic pair, in % of one phase's charge, over mismatch | ≤ 1 | % | 0.8854 | 0.7244 | 0.992 | 0.7884 | 0.8425 | extracted core, other leaves schematic |
-| Incremental transfer dI/dVIN at +2.2 mA and at -2.2 mA against the best-fit slope over ±2 mA, the lesser ratio | ≥ 0.9 |  | 0.9495 | 0.947 | 0.9397 | 0.9369 | 0.9474 | extracted core, other leaves schematic |
-| Nonlinearity of the drawn transconductor and CMFB core alone over a ±2 mA differential sweep, from the best-fit line, in % of 2 mA | ≤ 1.5 | % | 0.6087 | 0.5991 | 0.75 | 0.7299 | 0.6338 | extracted core alone |
+| Output common mode at zero drive, distance from VMID, over mismatch | ≤ 20 | mV | 341.2 | 264.2 | 372.2 | 257.7 | 437.6 | extracted core, other leaves schematic |
+| Least Vds - Vdsat over the output and cascode devices at +-2 mA, over mismatch | ≥ 0.1 | V | 0.1919 | 0.06257 | 0.223 | -0.05815 | 0.1855 | extracted core, other leaves schematic |
+| Least Vds - Vdsat over the output and cascode devices at VIN - VMID = +-1 V | ≥ 0.1 | V | 0.1717 | 0.1057 | 0.2261 | 0.1559 | 0.1343 | extracted core, other leaves schematic |
+| Output common mode at zero drive with IBIAS 5% low and high | ≤ 20 | mV | – | 11.18 | 3.427 | – | – | extracted core, other leaves schematic |
+| Least Vds - Vdsat at +-2 mA with IBIAS 5% low and high | ≥ 0.1 | V | – | 0.1808 | 0.2269 | – | – | extracted core, other leaves schematic |
+| CM loop phase margin at zero and full-scale drive with IBIAS 5% low and high | ≥ 45 | deg | – | 57.58 | 58.55 | – | – | extracted core, other leaves schematic |
+| CMFB phase margin at ss with IBIAS 5% low and high, electrode attached | ≥ 50 | deg | – | 57.58 | – | – | – | extracted core, other leaves schematic |
+| Phase margin of both op-amp loops at zero and full-scale drive with IBIAS 5% low and high | ≥ 45 | deg | – | 82.7 | 72.86 | – | – | extracted core, other leaves schematic |
+| Electrode current with VIN at VDD or VSS, the larger of the two, over mismatch | ≤ 3 | mA | 2.598 | 2.603 | 2.591 | 2.575 | 2.619 | extracted core, other leaves schematic |
+| Peak electrode current on a step of VIN from VMID to VDD or VSS, real electrode | ≤ 3 | mA | 3.885 | 3.584 | 3.909 | 3.211 | 4.444 | extracted core, other leaves schematic |
+| Largest electrode current from 10 to 20 us with VDD up and DVDD at 0 V, from each state of the level shifters | ≤ 1 | uA | 77.31 | 77.1 | 77.48 | 77.13 | 77.48 | extracted core, other leaves schematic |
+| Net charge of a trimmed 2 mA, 100 us biphasic pair, in % of one phase's charge, over mismatch | ≤ 1 | % | 0.4914 | 0.6347 | 0.6567 | 0.4919 | 0.7431 | extracted core, other leaves schematic |
+| Incremental transfer dI/dVIN at +2.2 mA and at -2.2 mA against the best-fit slope over ±2 mA, the lesser ratio | ≥ 0.9 |  | 0.9503 | 0.9477 | 0.9401 | 0.9375 | 0.948 | extracted core, other leaves schematic |
+| Nonlinearity of the drawn transconductor and CMFB core alone over a ±2 mA differential sweep, from the best-fit line, in % of 2 mA | ≤ 1.5 | % | 0.6051 | 0.5921 | 0.7492 | 0.724 | 0.6318 | extracted core alone |
 <!-- END ELECTRICAL -->
 
 ## Transfer
@@ -113,16 +113,16 @@ The output current is set by the output pairs' square-law currents, which subtra
 <!-- GENERATED TRANSFER: tools/datasheet.py writes this table from a whole signoff run -->
 | Corner | Input for +2 mA (V) | Input for −2 mA (V) | Transfer (mA/V) | Offset at code 0 (µA) | Trim step at the electrode (µA) | Release settling (µs) | Model error (%) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.836 | -0.836 | 2.4 | -8.6e-06 | 2.49 | 0.318 | 1.6 |
-| ss | 0.794 | -0.794 | 2.53 | -7.7e-06 | 2.49 | 0.336 | 1.5 |
-| ff | 0.928 | -0.928 | 2.164 | -1.1e-05 | 2.5 | 0.298 | 1.7 |
-| sf | 0.954 | -0.954 | 2.107 | -9e-06 | 2.49 | 0.305 | 1.7 |
-| fs | 0.772 | -0.772 | 2.6 | -9.6e-06 | 2.5 | 0.33 | 1.6 |
+| tt | 0.835 | -0.835 | 2.403 | -8.7e-06 | 2.49 | 0.318 | 1.6 |
+| ss | 0.793 | -0.793 | 2.533 | -7.8e-06 | 2.49 | 0.336 | 1.5 |
+| ff | 0.927 | -0.927 | 2.166 | -1.1e-05 | 2.5 | 0.298 | 1.7 |
+| sf | 0.952 | -0.952 | 2.11 | -9e-06 | 2.49 | 0.305 | 1.7 |
+| fs | 0.771 | -0.771 | 2.603 | -9.6e-06 | 2.5 | 0.33 | 1.6 |
 <!-- END TRANSFER -->
 
 The transfer is not trimmed. A system that needs a fixed current per volt calibrates it at its own temperature.
 
-Each half's clamp compares its net current with its own copy of IBIAS and holds it near 2.5 mA, so the transfer is straight to ±2.2 mA at every corner (knee ratio at least 0.937, CI run of e6d85ba, extracted core). At fs, where the transfer is highest, ±1 V of input lies at the clamp.
+Each half's clamp compares its net current with its own copy of IBIAS and holds it near 2.5 mA, so the transfer is straight to ±2.2 mA at every corner (knee ratio at least 0.9375, CI run of 945f6a7, extracted core). At fs, where the transfer is highest, ±1 V of input lies at the clamp.
 
 ![transfer and its deviation from the best-fit line at each corner](datasheet_transfer.png)
 
@@ -179,6 +179,6 @@ The model bench gives its parameters at each corner (the transfer table) and com
 
 ## Layout
 
-stim_core occupies 221,660 µm² and is clean in DRC and LVS (stim_core configuration). The output pairs are common-centroid with dummies, with their cascodes in line.
+stim_core occupies 253,790 µm² and is clean in DRC and LVS (stim_core configuration, CI run of 945f6a7). The output pairs are drawn with dummies and their cascodes in line; no check measures their common centroid yet, and the redraw on a fixed floorplan that adds one is open on signoff/pending.
 
 ![stim_core layout](stim_core_layout.png)

@@ -34,7 +34,7 @@ One note per design failure met while building the channel, with its cause and f
 - **Net short in the first drawing of the clamp.** One branch's body wire ended on the next branch's gate label, which tied GNN to VSS. The second column was moved clear.
 - **Clamp loop rang on the drawn core only.** With L = 4 µm detectors and clamp ratios of 1:4 and 1:8, the extracted core rang at about 2.5 MHz after a step to a rail and the step bench gave no figure. Halving the clamp ratios and doubling the detector length damped it.
 - **Clamp 8% higher in the channel than on the core at fs.** The IBIAS copy into stim_gm read high (R43), so the threshold was set on an exact IBIAS and the copies were then mended.
-- **IBIAS copies 5.8 to 8.5% off the pin (R43).** Most of the error was impact ionisation, not channel-length modulation. A g5v0d10v5 pMOS with several volts across it adds substrate current to its drain, and with an L = 2 µm cascode the copies read 13 to 17% high at ss. A self-cascode gave 3 to 17%, since its bottom device runs in triode. Every copy now has an L = 8 µm cascode fed from a stacked diode, so its drain sits at its diode's voltage: within 0.65% at every corner (bias, CI run of e6d85ba, schematic).
+- **IBIAS copies 5.8 to 8.5% off the pin (R43).** Most of the error was impact ionisation, not channel-length modulation. A g5v0d10v5 pMOS with several volts across it adds substrate current to its drain, and with an L = 2 µm cascode the copies read 13 to 17% high at ss. A self-cascode gave 3 to 17%, since its bottom device runs in triode. Every copy now has an L = 8 µm cascode fed from a stacked diode, so its drain sits at its diode's voltage: within 0.65% at every corner (bias, CI runs of e6d85ba and 945f6a7, schematic).
 - **Replica loops railed with IBIAS 5% high at ss (R31).** The fixed sinks took 96% (nMOS) and 66% (pMOS) of the strings' current. They were halved, and each controlled device was then resized so its gate sits near its amplifier's load diode, because the halving had moved it away and raised the loop's offset and the CM error. The controlled parts now keep at least half of their loop's current at every corner with IBIAS ±5%.
 - **pMOS cascode out of saturation at ±1 V at ss (R35).** VCP was too low, so the cascode kept 0.03 V and the output device 0.18 V. A wider XMB4 shares the stack: 0.135 V at ss with the old clamp (operating_point, single run, extracted core). With the new clamp it is 0.092 V, as the note on headroom at ±1 V below says.
 - **Step to a rail still passes 3 mA (U3).** The gate clamp acts about 0.6 µs after the step, when D has crossed 1.1 V on 3.2 pF with a few µA of surplus, and the op-amps have taken the gates past 3 mA long before. A smaller node (0.8 pF) was faster but rang at 2.5 MHz, and a weaker detector on it gave back the time. The three attempts are in doc/attempts/ (1 to 3), and a limiter inside the op-amp loops was tried after them (below).
