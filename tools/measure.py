@@ -346,7 +346,7 @@ def main(argv=None):
             _, vd, at_check = read_table(args.ramp_check, 2)
             lag = lag_at(vin, current, vd, at_check)
             lines += [f"# sweep against operating points at {np.min(vd):.3g} V and {np.max(vd):.3g} V: "
-                          f"{lag[np.argmin(vd)] * 1e6:.3g} uA, {lag[np.argmax(vd)] * 1e6:.3g} uA"]
+                      f"{lag[np.argmin(vd)] * 1e6:.3g} uA, {lag[np.argmax(vd)] * 1e6:.3g} uA"]
             print("\n".join(lines))
         elif args.figure == "phase-margin":
             margins = []

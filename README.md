@@ -66,7 +66,7 @@ Figures from the CI run of .ci/run on a clean clone of commit 945f6a7 (13 min 19
 | core_nonlinearity | ≤ 1.5 % | 0.7492 % | ff | extracted core alone | met |
 <!-- END RESULTS -->
 
-Five rows are missed and stand on signoff/pending with their figures, none of them a locked row of the specification. Every locked row is met at every corner, the stretch row included (0.745% at ff against 0.75%). The clamp compares each half's net current with its own copy of IBIAS on a high-impedance node and holds it near 2.5 mA, so the transfer is straight to ±2.2 mA at every corner (knee ratio at least 0.9375), and the IBIAS copies are cascoded to within 0.65% of the pin. The output stacks keep 0.106 V of headroom at ±1 V of input at ss. The rows still missed are the output common mode and headroom over mismatch, the op-amps' error over mismatch, a start with DVDD absent, and the peak current on a step of VIN to a rail (4.44 mA at fs): the gate clamp acts about 0.6 µs after the step, and seven recorded attempts (doc/attempts/), three on the gate clamp and four with a limiter inside the op-amp loops, did not bring it under 3 mA with the transfer straight, so the row stays pending with its best figure. One own item of this design is open as well: every operating point still falls back to gmin stepping, now 0.6 to 0.8 s each.
+Five rows are missed and stand on signoff/pending with their figures, none of them a locked row of the specification. Every locked row is met at every corner, the stretch row included (0.745% at ff against 0.75%). The clamp compares each half's net current with its own copy of IBIAS on a high-impedance node and holds it near 2.5 mA, so the transfer is straight to ±2.2 mA at every corner (knee ratio at least 0.9375), and the IBIAS copies are cascoded to within 0.65% of the pin. The output stacks keep 0.106 V of headroom at ±1 V of input at ss. The rows still missed are the output common mode and headroom over mismatch, the op-amps' error over mismatch, a start with DVDD absent, and the peak current on a step of VIN to a rail (4.44 mA at fs): the gate clamp acts about 0.6 µs after the step, and seven recorded attempts (doc/attempts/), three on the gate clamp and four with a limiter inside the op-amp loops, did not bring it under 3 mA with the transfer straight, so the row stays pending with its best figure. One own item of this design is open as well: every operating point still falls back to gmin stepping, now 0.6 to 0.8 s of analysis each (single operating points at tt, extracted core).
 
 The untrimmed offset spreads from 0.36 to 29.1 µA over the 50 samples of the trim rows. stim_core is clean in DRC, matches in LVS and has an area of 253,790 µm². Five planted faults are caught in the same run: a bias mirror drawn ten times wide (quiescent current), an op-amp output sink drawn at its tail's size and a model that takes the trim sign the wrong way round (both the model's agreement at tt), a dummy gate on a signal net in the core's layout (LVS) and a sequencer that powers down on the same edge as it shorts (sequencer bench). doc/crossings.md was rerun on commit f01b984, which has this circuit; two of its figures miss at the crossings and stand on signoff/pending (the headroom at ±1 V, 0.089 V at ss_rlow, and the stretch row, 0.840% at ff_low). doc/records.md and the datasheet's plots were made again by `make records` and `make plots` on commit 945f6a7 (models and benches at nominal devices, extracted core).
 
@@ -80,7 +80,7 @@ The transfer is 2.40 mA/V at tt (model bench, CI run of 945f6a7) and falls with 
 
 The CI run of commit 945f6a7 took 13 min 19 s of wall time on 8 cores, against 33 min 36 s for commit e6d85ba, whose figures this README gave before. `make test` first builds the netlists, the layout, its extraction with the fingers merged and the sequencer (about 1 min), runs the own tests (166 Python tests in 3 s, the sequencer bench and the model's Icarus test) and the channel tests (100 s, most of which copy the project into a folder whose path has capitals and run wake there), then runs both configurations side by side: the channel's (stim.toml) took 622 s for its rows (1768 s before) and 43 s for its four faults (110 s), and the drawn core's (stim_core.toml) about 2 min for DRC, LVS, extraction, its row and its fault, inside the channel's run.
 
-Each row below sums the wall time of every run of that bench in the channel's configuration, from the times of the files in its run folder, for the two runs. The runs share the 8 cores, so each is slower than it would be alone. The sum fell from 229 to 79 minutes of runs. Most of the fall comes from the netlist of the drawn core: Magic extracts each finger of a device as a device of its own (640 MOS), and tools/merge_fingers.py writes each group of parallel fingers as one device with m set to their count (104 MOS), which gives the same operating point to within 10 pV and the same mismatch spread for each device as a whole, though not the same draws, so the figures over mismatch samples moved (cm_error_mismatch from 346 to 438 mV at fs sample 9, net_charge_mismatch from 0.992% to 0.743%). The step bench runs longer per corner than before, since it now records 5 µs past each step so that the step to VSS settles and the row has a figure. An operating point of the channel still falls back to gmin stepping, but that costs 0.6 to 0.8 s of analysis now against about 2 s.
+Each row below sums the wall time of every run of that bench in the channel's configuration, from the times of the files in its run folder, for the two runs. The runs share the 8 cores, so each is slower than it would be alone. The sum fell from 229 to 79 minutes of runs. Most of the fall comes from the netlist of the drawn core: Magic extracts each finger of a device as a device of its own (640 MOS), and tools/merge_fingers.py writes each group of parallel fingers as one device with m set to their count (104 MOS), which gave the same node voltages to within 10 pV (one operating point of the wake bench's trim search at tt, single runs of both netlists; Layout notes, Simulated netlist) and the same mismatch spread for each device as a whole, though not the same draws, so the figures over mismatch samples moved (cm_error_mismatch from 346 to 438 mV at fs sample 9, net_charge_mismatch from 0.992% to 0.743%). The step bench runs longer per corner than before, since it now records 5 µs past each step so that the step to VSS settles and the row has a figure. An operating point of the channel still falls back to gmin stepping, but that costs 0.6 to 0.8 s of analysis now against about 2 s with Magic's netlist (single operating points at tt, extracted core; Design notes, Failures met).
 
 | Bench | Runs | Seconds, e6d85ba | Seconds, 945f6a7 | Share, 945f6a7 |
 |---|---|---|---|---|
