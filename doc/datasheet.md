@@ -130,7 +130,7 @@ Each half's clamp compares its net current with its own copy of IBIAS and holds 
 
 ## Offset and trim
 
-Without trim, the output offset spreads as the table of electrical characteristics gives (offset before trim, over ten mismatch samples at each corner). The trim DAC sinks 5 µA per code from one output, chosen by TRIM_SIGN. The common-mode loop takes up half of that, so the electrode sees about half a DAC step per code (the trim step of the transfer table).
+Without trim, the output offset reached the figures in the table of electrical characteristics (offset before trim, the largest at each corner) over ten mismatch samples, the same ten at each corner. Ten samples do not bound its spread, and other samples exceed it. The trim DAC sinks 5 µA per code from one output, chosen by TRIM_SIGN. The common-mode loop takes up half of that, so the electrode sees about half a DAC step per code (the trim step of the transfer table).
 
 We trim at each corner of use, awake, with the short open and VIN at VMID:
 
@@ -155,7 +155,7 @@ The residue to expect is at most half a step, about 1.4 µA, plus the DAC's own 
 
 SHORT_REQ must fall at least 5 µs before the first edge of a pair and stay low until its last edge, the gap included. That is 3 cycles of synchroniser and register plus 2 µs of release settling, and sequencer_bench shows a least lead of 4.999 µs with the model released in 2 µs (RTL and model in Icarus). The transistors release faster, to within 1 % in 0.30 to 0.36 µs (model bench, five corners, CI run). A request that is already low when READY rises does not open the short. It must rise and fall again.
 
-While SHORT is closed the drive is muted, so VIN may be applied before the pair without moving current through the shorted electrode. The wake-up time and glitch rows of the electrical table are read from the wake bench, which applies half of full scale before WAKE, releases with that drive, returns to zero, sleeps, wakes again and releases at zero drive.
+While SHORT is closed the drive is muted, so VIN may be applied before the pair without moving current through the shorted electrode. The wake-up time and glitch rows of the electrical table are read from the wake bench, which applies half of full scale before WAKE, releases with that drive, returns to zero, sleeps, wakes again and releases at zero drive. The glitch rows count the current through the electrode, between OUTP and OUTN. While SHORT is closed after PD falls, both leads swing together between the rails before they settle at VMID, ahead of READY, so each lead's own current into its capacitance to VSS is then far above 20 µA.
 
 ![a ±2 mA biphasic pair at tt, with wake and sleep](channel_tt.png)
 
@@ -173,7 +173,7 @@ The common-mode loop closes through the electrode leads. Its margin with the ele
 
 rtl/stim_channel_model.sv is a real-number model of the output current for chip simulation. It takes VIN and VMID as reals and PD, SHORT, TRIM and TRIM_SIGN as logic, and gives IOUT in amperes:
 
-- IOUT settles to TRANSFER × (T_REF / TEMP)^0.9 × (VIN − VMID) + OFFSET ± TRIM_STEP × TRIM, held within ±3 mA, with temperatures in kelvin.
+- IOUT settles to TRANSFER × (T_REF / TEMP)^0.9 × (VIN − VMID) + OFFSET ± TRIM_STEP × TRIM, held within ±3 mA, with temperatures in kelvin. The parameters hold at the temperature at which the model bench took them, and the bench runs the model with T_REF equal to TEMP. The law is not fitted to the transistors. Carried from 27 °C to 85 °C at tt it misses the 2 % agreement, so take TRANSFER from a run at the temperature simulated.
 - The settling is first order and reaches 1 % in SETTLE after a release or a step of VIN.
 - IOUT is zero at once while PD or SHORT is high, or unknown.
 
