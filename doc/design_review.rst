@@ -254,7 +254,7 @@ The plan was reviewed against the requirements before design work, and a second 
    * - R46
      - The drive's error over mismatch is set by the op-amps' offset, twice over on VN (8.4 mV against 2 mV).
      - Serious
-     - The input pairs are W = 1100, L = 8 and the mirrors W = 300, L = 15 on an 80 µA tail, and the gain arms' units are W = 14, L = 428, since their ratio spread (0.98 mV per volt) would have missed the row alone. Before trim, the offset at the electrode reached 15.4 µA (fs, sample 3, CI run of aaf8712) over ten mismatch samples, the same ten at each corner, which do not bound it.
+     - The input pairs are W = 1100, L = 8 and the mirrors W = 300, L = 15 on an 80 µA tail, and the gain arms' units are W = 14, L = 428, since their ratio spread (0.98 mV per volt) would have missed the row alone. Before trim, the offset at the electrode reached 15.4 µA (fs, sample 3, CI run of aaf8712, extracted core) over ten mismatch samples, the same ten at each corner, which do not bound it.
      - Own row drive_error_mismatch: 1.14 mV at worst (ff sample 3, CI run of aaf8712). Thirty further samples at ff (scratch runs outside CI, doc/notes_opamp.md) put the nominal error plus 3σ at 1.97 mV, so the margin is thin.
    * - U1
      - A clamp that senses one device starts and ends at currents that differ by the weak device's current.

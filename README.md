@@ -72,7 +72,7 @@ Two rows are missed and stand on signoff/pending with their figures, neither of 
 
 The rows still missed are the peak current on a step of VIN to a rail (4.06 mA at fs), for which seven recorded attempts (doc/attempts/) did not bring it under 3 mA with the transfer straight, and the headroom at ±1 V with IBIAS 5% high (0.052 V at ss), an own row added at the end of this work: of its three recorded attempts, the one that meets it lowers VCN and takes the locked stretch row to 0.760% at ff, so it was not kept. One own item of this design is open as well: every operating point still falls back to gmin stepping.
 
-Before trim, the offset reached 15.4 µA (fs, sample 3) over ten mismatch samples, the same ten at each corner. Ten samples do not bound it, and other samples exceed it. At most 1.21 µA is left after trim. stim_core is clean in DRC, matches in LVS and has an area of 368,150 µm²; the slow CM path and the longer source pair MSPR/MSPM added most of the growth. Five planted faults are caught in the same run: a bias mirror drawn ten times wide (quiescent current), an op-amp output sink drawn at its tail's size and a model that takes the trim sign the wrong way round (both the model's agreement at tt), a dummy gate on a signal net in the core's layout (LVS) and a sequencer that powers down on the same edge as it shorts (sequencer bench). doc/crossings.md was last run on commit f01b984, before this circuit, so its figures are not of this design. The datasheet's plots and the layout picture were made again by `make plots` on this circuit (commit aaf8712 with the documents of this run), while doc/records.md is still from `make records` on commit 945f6a7 and was not made again.
+Before trim, the offset reached 15.4 µA (fs, sample 3, CI run of aaf8712, extracted core) over ten mismatch samples, the same ten at each corner. Ten samples do not bound it, and other samples exceed it. At most 1.21 µA is left after trim. stim_core is clean in DRC, matches in LVS and has an area of 368,150 µm²; the slow CM path and the longer source pair MSPR/MSPM added most of the growth. Five planted faults are caught in the same run: a bias mirror drawn ten times wide (quiescent current), an op-amp output sink drawn at its tail's size and a model that takes the trim sign the wrong way round (both the model's agreement at tt), a dummy gate on a signal net in the core's layout (LVS) and a sequencer that powers down on the same edge as it shorts (sequencer bench). doc/crossings.md was last run on commit f01b984, before this circuit, so its figures are not of this design. The datasheet's plots and the layout picture were made again by `make plots` on this circuit (commit aaf8712 with the documents of this run), while doc/records.md is still from `make records` on commit 945f6a7 and was not made again.
 
 The transfer is 2.41 mA/V at tt and 2.11 (sf) to 2.61 mA/V (fs) over the corners (model bench, CI run of aaf8712) and falls with temperature as the output pair's mobility does, while the corners move Vt, so the input for ±2 mA differs at each corner; the datasheet's transfer table gives it, as found on the channel by the channel bench. With ±1 V in, the electrode carries at least 2.10 mA (sf). SHORT_REQ must fall at least 5 µs before the first edge of a pulse (3 clock cycles of synchroniser and register plus 2 µs of release).
 
